@@ -27,30 +27,53 @@ set num_threads=1
 save rst_n tm_rst_n vdda xdut.xout.ready
 set failed = 0
 
+* TM_RST_N points left out after each READY edge
+let tm_window = 50n
+
 * -----------------------------------------------------------------------------
 * dip, core rail at 1.8 V
 * -----------------------------------------------------------------------------
 * The dip runs at a 5 ns maximum step, because at 50 ns the hold latch
 * can flip falsely when READY returns. READY counts as low below a tenth of
 * VDDA, and at any level while VDDA is below 1.0 V, where the bias cannot
-* run. Points on an edge of READY are left out, because TM_RST_N follows it
-* by a few gate delays. The sentinel of -10 V drops the other points from the
-* maximum.
+* run. TM_RST_N follows READY through the shifter by a few gate delays, so
+* the first tm_window after each READY edge (at half of VDDA) is left out
+* and the delay is printed as a figure of its own, negative where TM_RST_N
+* falls first. The sentinel of -10 V
+* drops the other points from the maximum.
 tran 1n 150u 0 5n
 meas tran rst_before min v(rst_n) from=50u to=60u
 meas tran rst_dip min v(rst_n) from=60u to=82u
 meas tran rst_back min v(rst_n) from=120u to=150u
-let low = (v(xdut.xout.ready) lt 0.1 * v(vdda)) | (v(vdda) lt 1.0)
+let ready_gap = v(xdut.xout.ready) - v(vdda) / 2
+let ready_fall = -1
+let ready_rise = -1
+meas tran ready_fall when ready_gap=0 fall=1 from=55u
+let ready_from = max(ready_fall, 55u)
+meas tran ready_rise when ready_gap=0 rise=1 from=$&ready_from
+let edge_fall = (time ge ready_fall) & (time lt ready_fall + tm_window)
+let edge_rise = (time ge ready_rise) & (time lt ready_rise + tm_window)
+let edge = edge_fall | edge_rise
+let low = ((v(xdut.xout.ready) lt 0.1 * v(vdda)) | (v(vdda) lt 1.0)) & (edge eq 0)
 let tm_low = v(tm_rst_n) * low - 10 * (1 - low)
 let tm_max = vecmax(tm_low)
 if mean(low) = 0
   echo "error: READY never low in the dip at 1.8 V"
   set failed = 1
 end
+let tm_fall = -1
+let tm_from = max(ready_fall - 1u, 55u)
+meas tran tm_fall when v(tm_rst_n)=0.9 fall=1 from=$&tm_from
+if (ready_fall < 0) | (tm_fall < 0)
+  echo "error: READY or TM_RST_N did not fall in the dip at 1.8 V"
+  set failed = 1
+end
+let tm_delay = (tm_fall - ready_fall) * 1e9
 echo "dip_18_rst_before_min_v = $&rst_before"
 echo "dip_18_rst_dip_min_v = $&rst_dip"
 echo "dip_18_rst_back_min_v = $&rst_back"
 echo "dip_18_tm_max_v = $&tm_max"
+echo "dip_18_tm_delay_ns = $&tm_delay"
 
 * -----------------------------------------------------------------------------
 * dip, core rail at 1.55 V
@@ -61,7 +84,16 @@ alterparam v_core = 1.55
 reset
 tran 1n 150u 0 5n
 meas tran rst_max max v(rst_n) from=10u to=150u
-let low = (v(xdut.xout.ready) lt 0.1 * v(vdda)) | (v(vdda) lt 1.0)
+let ready_gap = v(xdut.xout.ready) - v(vdda) / 2
+let ready_fall = -1
+let ready_rise = -1
+meas tran ready_fall when ready_gap=0 fall=1 from=55u
+let ready_from = max(ready_fall, 55u)
+meas tran ready_rise when ready_gap=0 rise=1 from=$&ready_from
+let edge_fall = (time ge ready_fall) & (time lt ready_fall + tm_window)
+let edge_rise = (time ge ready_rise) & (time lt ready_rise + tm_window)
+let edge = edge_fall | edge_rise
+let low = ((v(xdut.xout.ready) lt 0.1 * v(vdda)) | (v(vdda) lt 1.0)) & (edge eq 0)
 let tm_low = v(tm_rst_n) * low - 10 * (1 - low)
 let tm_max = vecmax(tm_low)
 if mean(low) = 0
@@ -82,7 +114,16 @@ alterparam v_end = 0
 reset
 tran 10n 1100u 0 50n
 meas tran rst_max max v(rst_n) from=10u to=1100u
-let low = (v(xdut.xout.ready) lt 0.1 * v(vdda)) | (v(vdda) lt 1.0)
+let ready_gap = v(xdut.xout.ready) - v(vdda) / 2
+let ready_fall = -1
+let ready_rise = -1
+meas tran ready_fall when ready_gap=0 fall=1 from=55u
+let ready_from = max(ready_fall, 55u)
+meas tran ready_rise when ready_gap=0 rise=1 from=$&ready_from
+let edge_fall = (time ge ready_fall) & (time lt ready_fall + tm_window)
+let edge_rise = (time ge ready_rise) & (time lt ready_rise + tm_window)
+let edge = edge_fall | edge_rise
+let low = ((v(xdut.xout.ready) lt 0.1 * v(vdda)) | (v(vdda) lt 1.0)) & (edge eq 0)
 let tm_low = v(tm_rst_n) * low - 10 * (1 - low)
 let tm_max = vecmax(tm_low)
 if mean(low) = 0
@@ -108,16 +149,34 @@ if assert_vdda < 0
   echo "error: RST_N not asserted in the decay at 1.8 V"
   set failed = 1
 end
-let low = (v(xdut.xout.ready) lt 0.1 * v(vdda)) | (v(vdda) lt 1.0)
+let ready_gap = v(xdut.xout.ready) - v(vdda) / 2
+let ready_fall = -1
+let ready_rise = -1
+meas tran ready_fall when ready_gap=0 fall=1 from=55u
+let ready_from = max(ready_fall, 55u)
+meas tran ready_rise when ready_gap=0 rise=1 from=$&ready_from
+let edge_fall = (time ge ready_fall) & (time lt ready_fall + tm_window)
+let edge_rise = (time ge ready_rise) & (time lt ready_rise + tm_window)
+let edge = edge_fall | edge_rise
+let low = ((v(xdut.xout.ready) lt 0.1 * v(vdda)) | (v(vdda) lt 1.0)) & (edge eq 0)
 let tm_low = v(tm_rst_n) * low - 10 * (1 - low)
 let tm_max = vecmax(tm_low)
 if mean(low) = 0
   echo "error: READY never low in the decay at 1.8 V"
   set failed = 1
 end
+let tm_fall = -1
+let tm_from = max(ready_fall - 1u, 55u)
+meas tran tm_fall when v(tm_rst_n)=0.9 fall=1 from=$&tm_from
+if (ready_fall < 0) | (tm_fall < 0)
+  echo "error: READY or TM_RST_N did not fall in the decay at 1.8 V"
+  set failed = 1
+end
+let tm_delay = (tm_fall - ready_fall) * 1e9
 echo "decay_18_rst_before_min_v = $&rst_before"
 echo "decay_18_assert_vdda_v = $&assert_vdda"
 echo "decay_18_tm_max_v = $&tm_max"
+echo "decay_18_tm_delay_ns = $&tm_delay"
 
 if $failed = 1
   echo "error: a measure did not find its event"

@@ -30,7 +30,8 @@ module hacbor_model #(parameter PARAMS = "") (
     real offset_v      = 0.0;
     real delay_ns      = 300.0;
     real blank_ns      = 2870.0;
-    real vdda_ready_v  = 1.16;
+    real vdda_fall_v   = 2.80;
+    real vdda_rise_v   = 2.88;
     real vref_ok_v     = 0.889;
 
     initial begin : load
@@ -86,8 +87,10 @@ module hacbor_model #(parameter PARAMS = "") (
                 delay_ns = value * 1000.0;
             else if (name == "blank_us")
                 blank_ns = value * 1000.0;
-            else if (name == "vdda_ready_v")
-                vdda_ready_v = value;
+            else if (name == "vdda_fall_v")
+                vdda_fall_v = value;
+            else if (name == "vdda_rise_v")
+                vdda_rise_v = value;
             else if (name == "vref_ok_v")
                 vref_ok_v = value;
             else
@@ -107,13 +110,25 @@ module hacbor_model #(parameter PARAMS = "") (
     // An unknown FORCE or TRIM reads as a trip, so an unknown never releases
     // the reset.
     logic test_on, follow_on, force_on, trim_known;
-    logic ready, latched_trip, hyst;
+    logic vdda_ok, ready, latched_trip, hyst;
 
     assign test_on    = (test === 1'b1);
     assign follow_on  = test_on && (follow === 1'b1);
     assign force_on   = (\force !== 1'b0);
     assign trim_known = !$isunknown(trim);
-    assign ready      = (vdda > vdda_ready_v) && (vref > vref_ok_v);
+    assign ready      = vdda_ok && (vref > vref_ok_v);
+
+    // -------------------------------------------------------------------------
+    // VDDA monitor
+    // -------------------------------------------------------------------------
+    // Between its two trips the monitor keeps its state, and it starts not-OK.
+    initial vdda_ok = 1'b0;
+
+    always @(vdda, vdda_fall_v, vdda_rise_v)
+        if (vdda < vdda_fall_v)
+            vdda_ok = 1'b0;
+        else if (vdda > vdda_rise_v)
+            vdda_ok = 1'b1;
 
     // -------------------------------------------------------------------------
     // Divider and comparator

@@ -8,8 +8,8 @@
 # -----------------------------------------------------------------------------
 # local helpers
 # -----------------------------------------------------------------------------
-# Generated cells are centred on their bounding box, which sits 0.155 um above
-# the NMOS diffusion centre and 0.095 um below the PMOS one.
+# place centres a generated cell's bounding box, whose centre lies 0.155 um
+# above the NMOS diffusion centre and 0.095 um below the PMOS one.
 proc tg_nmos {name x top w nf} {
     place $name sky130_fd_pr__nfet_g5v0d10v5 $x [expr {$top - $w / 2.0 + 0.155}] \
         w $w l 0.5 nf $nf guard 0 topc 1 botc 0
@@ -44,19 +44,19 @@ proc tie_ring {kind x1 y1 x2 y2 sides} {
 # =============================================================================
 # floor plan
 # =============================================================================
-set x_tg1 2.0
-set x_tg2 4.4
-set x_tg3 7.4
+set x_tg1     2.0
+set x_tg2     4.4
+set x_tg3     7.4
 
-set n_top    6.4
-set p_bottom 12.1
-set n_bar    [expr {$n_top + 0.275}]
-set p_bar    [expr {$p_bottom - 0.32}]
+set n_top     6.4
+set p_bottom  12.1
+set n_bar     [expr {$n_top + 0.275}]
+set p_bar     [expr {$p_bottom - 0.32}]
 set y_follow  8.9
 set y_followb 9.6
 
-set n_ring {0.4 0.4 9.6 7.9}
-set p_ring {0.4 10.6 9.6 15.8}
+set n_ring    {0.4  0.4 9.6  7.9}
+set p_ring    {0.4 10.6 9.6 15.8}
 
 # stripes: vref inn | inn out | out pad out
 set s_vref  [expr {$x_tg1 - 0.395}]
@@ -73,7 +73,8 @@ set s_out3b [expr {$x_tg3 + 0.79}]
 tie_ring p {*}$n_ring {left right bottom}
 # The marker that Magic grows over a bare top bar is 0.54 um wide, under the
 # 0.6 um rule, so the tap there is widened.
-rect mvpsd 0.4 7.65 9.6 8.15
+lassign $n_ring nx1 ny1 nx2 ny2
+rect mvpsd $nx1 [expr {$ny2 - 0.25}] $nx2 [expr {$ny2 + 0.25}]
 
 # TG1 and TG2 at W=2, TG3 as two fingers of W=5
 tg_nmos tg1_n $x_tg1 $n_top 2 1
@@ -101,7 +102,7 @@ foreach x [list $s_vref $s_inn1 $s_inn2 $s_out2 $s_out3a $s_pad $s_out3b] {
     wire metal3 0.3 $x $n_via $x $p_via
 }
 
-# inn and out joins in the NMOS row; TG3's outer stripes meet below its pad via
+# inn and out joins in the NMOS row, TG3's outer stripes below its pad via
 wire metal2 0.3 $s_inn1 $n_via $s_inn2 $n_via
 wire metal2 0.3 $s_out2 $n_via $s_out3a $n_via
 set y_out3 [expr {$n_top - 4.4}]
@@ -145,8 +146,8 @@ via1 $x_p1 $y_follow
 # =============================================================================
 # ports
 # =============================================================================
-pin vssa    metal1 0.285  2.0 0.515  3.0
-pin vdda    metal1 0.285 13.0 0.515 14.0
+pin vssa    metal1 [expr {$nx1 - 0.115}]  2.0 [expr {$nx1 + 0.115}]  3.0
+pin vdda    metal1 [expr {$nx1 - 0.115}] 13.0 [expr {$nx1 + 0.115}] 14.0
 pin follow  metal2 0.0  [expr {$y_follow - 0.15}]  0.6 [expr {$y_follow + 0.15}]
 pin followb metal2 0.0  [expr {$y_followb - 0.15}] 0.6 [expr {$y_followb + 0.15}]
 pin vref    metal3 [expr {$s_vref - 0.15}]  7.4 [expr {$s_vref + 0.15}]  8.0

@@ -15,7 +15,7 @@ REVIEW  := review_power_order review_vref_absent review_vref_late review_vref_ok
 MAGIC     ?= magic
 MAGICRC   ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-BLOCKS    ?= hacbor_amp hacbor_bias hacbor_hyst
+BLOCKS    ?= hacbor_amp hacbor_bias hacbor_hyst hacbor_tsw
 DRAWN     := $(BLOCKS:%=build/layout/%.gds)
 
 # whole circuit at typical, on the drawn blocks
@@ -78,7 +78,7 @@ model-sweep:
 CROSSINGS := crossings/hacbor_crossings.toml
 CORNERS   := tt ss_cold ff_hot ss_cold_hi ff_hot_lo ss_cold_rlo ff_hot_rhi
 BLOCK_BENCHES := startup follower resp hyst_switch divider_steps review_vref_ok \
-                 supply_step vdda_dip
+                 supply_step vdda_dip tsw_ron
 margins:
 	@for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CROSSINGS) margins --corner $$corner --schematic \

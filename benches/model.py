@@ -36,9 +36,8 @@ VREF_FINE_BELOW_V = 0.016
 VREF_FINE_ABOVE_V = 0.0
 VREF_FINE_RATE = 40.0
 
-# VDDA decay as in benches/vdda_dip.sp, 1 ms from VDDA to 0 V
-DECAY_START_US = 40.0
-DECAY_US = 1000.0
+# The monitor's block bench, run on the same corner's netlist
+MONITOR_BENCH = ROOT / "benches" / "vmon_trip.sp"
 
 # TEST falls with the core rail below the threshold and the latch held
 BLANK_CORE_V = 1.50
@@ -46,10 +45,11 @@ BLANK_TEST_ON_US = 32.0
 BLANK_HOLD_US = 41.0
 BLANK_TEST_OFF_US = 50.0
 
-# VREF dip that takes READY low at every corner, core rail at 1.8 V
+# VDDA dip through the monitor's falling trip at every corner, core rail at
+# 1.8 V
 DIP_START_US = 45.0
 DIP_EDGE_US = 1.0
-DIP_LOW_V = 0.60
+DIP_LOW_V = 2.50
 DIP_HOLD_US = 10.0
 
 # -----------------------------------------------------------------------------
@@ -58,7 +58,8 @@ DIP_HOLD_US = 10.0
 # The core-rail stimulus is that of benches/thr.sp. The values at time 0
 # (vdda_0, vcore_0, test_0, force_on) set the operating points that read the
 # tap ratios. VDDA, VREF and TEST each have a late change (t_vdda, t_vref,
-# t_test_off) that stays beyond every run unless a measurement sets it.
+# t_test_off) that stays beyond every run unless a measurement sets it, and
+# VDDA returns to vdda_back after vdda_hold.
 DECK = """* model bench
 .include {header}
 .include {netlist}
@@ -68,11 +69,12 @@ DECK = """* model bench
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
 .param test_on=0 follow_on=0 t_test_on=28u t_test_off=1 v_hi=1.70 v_lo=1.50 t_fall=40u
 .param vdda_0=0 vcore_0=0 test_0=0 force_on=0
-.param t_vdda=1 vdda_fall=1m vdda_end={vdd}
+.param t_vdda=1 vdda_fall=1m vdda_end={vdd} vdda_hold=1 vdda_back={vdd}
 .param vref_0={vref} t_vref=1 vref_ramp=1u vref_to={vref} vref_hold=1u vref_back={vref}
 
 * power-up, core rail to 1.8 V, then down to v_hi and on to v_lo
-vvdda   vdda       0 pwl(0 {{vdda_0}} 10u {vdd} {{t_vdda}} {vdd} {{t_vdda+vdda_fall}} {{vdda_end}})
+vvdda   vdda       0 pwl(0 {{vdda_0}} 10u {vdd} {{t_vdda}} {vdd} {{t_vdda+vdda_fall}} {{vdda_end}}
++ {{t_vdda+vdda_fall+vdda_hold}} {{vdda_end}} {{t_vdda+2*vdda_fall+vdda_hold}} {{vdda_back}})
 vvcore  vcore_src  0 pwl(0 {{vcore_0}} 15u {{vcore_0}} 25u 1.8 35u 1.8 40u {{v_hi}} 45u {{v_hi}} {{45u+t_fall}} {{v_lo}})
 vvref   vref_src   0 pwl(0 {{vref_0}} {{t_vref}} {{vref_0}} {{t_vref+vref_ramp}} {{vref_to}}
 + {{t_vref+vref_ramp+vref_hold}} {{vref_to}} {{t_vref+2*vref_ramp+vref_hold}} {{vref_back}})
@@ -84,7 +86,7 @@ vforce  force_cmd  0 dc {{force_on}}
 DEFAULTS = dict(test_on=0, follow_on=0, t_test_on="28u", t_test_off=1,
                 v_hi=1.70, v_lo=1.50, t_fall="40u",
                 vdda_0=0, vcore_0=0, test_0=0, force_on=0,
-                t_vdda=1, vdda_fall="1m",
+                t_vdda=1, vdda_fall="1m", vdda_hold=1,
                 vref_0=VREF, t_vref=1, vref_ramp="1u", vref_to=VREF, vref_hold="1u",
                 vref_back=VREF)
 SAVED = ("time", "pad", "rst_n", "vcore", "vdda", "vref", "test",
@@ -114,7 +116,8 @@ class Bench:
                              + " xdut.hyst")
 
     def alter(self, params):
-        for name, value in {**DEFAULTS, "vdda_end": self.vdd, **params}.items():
+        for name, value in {**DEFAULTS, "vdda_end": self.vdd, "vdda_back": self.vdd,
+                            **params}.items():
             self.session.command(f"alterparam {name} = {value}")
         self.session.command("reset")
         self.session.command(f"option temp = {self.temp}")
@@ -196,12 +199,6 @@ class Bench:
         low, high = coarse - VREF_FINE_BELOW_V, coarse + VREF_FINE_ABOVE_V
         return ramp(low, high, (high - low) / VREF_FINE_RATE * 1e6)
 
-    def ready_fall_vdda(self):
-        wave = self.run(dict(v_hi=1.8, v_lo=1.8, t_vdda=f"{DECAY_START_US}u",
-                             vdda_fall=f"{DECAY_US}u", vdda_end=0),
-                        f"{DECAY_START_US + DECAY_US}u", limit="200n")
-        return ready_fall_level(wave, DECAY_START_US * 1e-6)
-
     def blanking(self):
         wave = self.run(dict(test_on=1, v_hi=BLANK_CORE_V, v_lo=BLANK_CORE_V, t_fall="1u",
                              t_test_on=f"{BLANK_TEST_ON_US}u", t_test_off=f"{BLANK_TEST_OFF_US}u"),
@@ -212,9 +209,9 @@ class Bench:
 
     def ready_release(self):
         stop = DIP_START_US + 2 * DIP_EDGE_US + DIP_HOLD_US + 10
-        wave = self.run(dict(v_hi=1.8, v_lo=1.8, t_vref=f"{DIP_START_US}u",
-                             vref_ramp=f"{DIP_EDGE_US}u", vref_to=DIP_LOW_V,
-                             vref_hold=f"{DIP_HOLD_US}u", vref_back=VREF),
+        wave = self.run(dict(v_hi=1.8, v_lo=1.8, t_vdda=f"{DIP_START_US}u",
+                             vdda_fall=f"{DIP_EDGE_US}u", vdda_end=DIP_LOW_V,
+                             vdda_hold=f"{DIP_HOLD_US}u"),
                         f"{stop}u")
         return release_after_ready(wave, self.vdd, DIP_START_US * 1e-6)
 
@@ -243,13 +240,32 @@ def vref_ok_level(wave, vdd, start):
     return value_at(wave["time"], wave["vref"], when)
 
 
-def ready_fall_level(wave, start):
-    """VDDA at which READY falls in a decay that starts at start."""
-    margin = ready_margin(wave)
-    if value_at(wave["time"], margin, start) <= 0:
-        raise MeasureError("READY low before the VDDA decay")
-    when = crossing(wave["time"], margin, 0.0, "fall", start=start)
-    return value_at(wave["time"], wave["vdda"], when)
+def monitor_levels(text):
+    """Falling and rising VDDA trips printed by the monitor's block bench."""
+    if "error" in text.lower():
+        raise MeasureError("the monitor bench reported an error")
+    try:
+        falling = model_params.figure(text, "fall_v")
+        rising = model_params.figure(text, "rise_v")
+    except model_params.ParamError as error:
+        raise MeasureError(f"monitor bench: {error}") from None
+    if not 0.0 < falling < rising:
+        raise MeasureError(f"monitor trips fall {falling} V and rise {rising} V")
+    return falling, rising
+
+
+def monitor_trips(directory):
+    """The monitor's block bench on this corner's netlist, in batch ngspice."""
+    body = MONITOR_BENCH.read_text().split("\n", 1)[1]
+    deck = directory / "vmon_trip.sp"
+    deck.write_text(f"* monitor trips for the model\n.include {os.environ['SIGNOFF_HEADER']}\n"
+                    f".include {os.environ['SIGNOFF_NETLIST']}\n{body}")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory,
+                            capture_output=True, text=True)
+    (directory / "vmon_trip.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice on the monitor bench returned {result.returncode}")
+    return monitor_levels(result.stdout)
 
 
 def blank_time(wave, vdd, hold, test_off):
@@ -335,7 +351,7 @@ endmodule
 """
 
 # The dip follows the transistor run: VDDA up in 10 us, core rail to 1.8 V by
-# 25 us, VREF down and back in 1 us edges. Times print in ns.
+# 25 us, VDDA down and back in 1 us edges. Times print in ns.
 DIP_BENCH = r"""`timescale 1ns/1ps
 module model_dip;
     real vdda = 0.0, vcore = 0.0, vref = %(vref)s, pad;
@@ -345,15 +361,15 @@ module model_dip;
 """ + MODEL_INSTANCE + r"""
     initial begin
         for (t = 0.0; t <= %(stop)s; t = t + 10.0) begin
-            vdda = t < 10000.0 ? segment(t, 0.0, 0.0, 10000.0, %(vdd)s) : %(vdd)s;
+            if (t < 10000.0)      vdda = segment(t, 0.0, 0.0, 10000.0, %(vdd)s);
+            else if (t < %(t0)s)  vdda = %(vdd)s;
+            else if (t < %(t1)s)  vdda = segment(t, %(t0)s, %(vdd)s, %(t1)s, %(low)s);
+            else if (t < %(t2)s)  vdda = %(low)s;
+            else if (t < %(t3)s)  vdda = segment(t, %(t2)s, %(low)s, %(t3)s, %(vdd)s);
+            else                  vdda = %(vdd)s;
             if (t < 15000.0)      vcore = 0.0;
             else if (t < 25000.0) vcore = segment(t, 15000.0, 0.0, 25000.0, 1.8);
             else                  vcore = 1.8;
-            if (t < %(t0)s)       vref = %(vref)s;
-            else if (t < %(t1)s)  vref = segment(t, %(t0)s, %(vref)s, %(t1)s, %(low)s);
-            else if (t < %(t2)s)  vref = %(low)s;
-            else if (t < %(t3)s)  vref = segment(t, %(t2)s, %(low)s, %(t3)s, %(vref)s);
-            else                  vref = %(vref)s;
             #10;
         end
         if (rst_n !== 1'b1)
@@ -421,7 +437,7 @@ def model_threshold(directory, params_file, vdd, code=OFFSET_CODE):
 
 
 def model_release(directory, params_file, vdd):
-    """Model's RST_N release after READY returns from the VREF dip, in s."""
+    """Model's RST_N release after READY returns from the VDDA dip, in s."""
     t0 = DIP_START_US * 1000
     t1 = t0 + DIP_EDGE_US * 1000
     t2 = t1 + DIP_HOLD_US * 1000
@@ -446,7 +462,7 @@ def measure(bench, directory):
     params["offset_mv"] = bench.follower_offset() * 1000
     params["delay_us"] = bench.step_delay() * 1e6
     params["blank_us"] = bench.blanking() * 1e6
-    params["vdda_ready_v"] = bench.ready_fall_vdda()
+    params["vdda_fall_v"], params["vdda_rise_v"] = monitor_trips(directory)
     params["vref_ok_v"] = bench.vref_ok_trip()
 
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
@@ -477,7 +493,8 @@ def measure(bench, directory):
         "delay_us": f"{params['delay_us']:.4f}",
         "offset_mv": f"{params['offset_mv']:.3f}",
         "blank_us": f"{params['blank_us']:.4f}",
-        "vdda_ready_v": f"{params['vdda_ready_v']:.4f}",
+        "vdda_fall_v": f"{params['vdda_fall_v']:.4f}",
+        "vdda_rise_v": f"{params['vdda_rise_v']:.4f}",
         "vref_ok_v": f"{params['vref_ok_v']:.4f}",
         "ratio_low_code8": f"{params['ratio_low_8']:.6f}",
         "ratio_high_code8": f"{params['ratio_high_8']:.6f}",

@@ -41,6 +41,9 @@ def check(params):
     for code in range(CODES):
         if params[f"ratio_high_{code}"] >= params[f"ratio_low_{code}"]:
             raise ParamError(f"code {code}: ratio with HYST high is not below HYST low")
+    if "vdda_fall_v" in params and "vdda_rise_v" in params \
+            and params["vdda_rise_v"] <= params["vdda_fall_v"]:
+        raise ParamError("VDDA rising trip is not above the falling trip")
     return params
 
 

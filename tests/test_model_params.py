@@ -99,6 +99,20 @@ def test_swapped_hysteresis_ratios_fail():
         model_params.check(params)
 
 
+@pytest.mark.parametrize("falling, rising", [(2.88, 2.80), (2.80, 2.80)])
+def test_vdda_trips_not_in_order_fail(falling, rising):
+    params = divider_params()
+    params.update(vdda_fall_v=falling, vdda_rise_v=rising)
+    with pytest.raises(ParamError, match="rising trip"):
+        model_params.check(params)
+
+
+def test_vdda_trips_in_order_pass():
+    params = divider_params()
+    params.update(vdda_fall_v=2.80, vdda_rise_v=2.88)
+    assert model_params.check(params) is params
+
+
 def test_ratio_out_of_range_fails():
     params = divider_params()
     params["ratio_low_0"] = 1.2

@@ -21,7 +21,7 @@ from test_model_params import divider_params  # noqa: E402
 def unit_count_params(offset_mv, blank_us=None):
     params = divider_params(offset_mv)
     if blank_us is not None:
-        params.update(blank_us=blank_us, vdda_ready_v=1.2, vref_ok_v=0.89)
+        params.update(blank_us=blank_us, vdda_fall_v=2.80, vdda_rise_v=2.88, vref_ok_v=0.89)
     return params
 
 
@@ -55,10 +55,10 @@ def test_release_waits_one_blanking_time(tmp_path, blank_us):
     assert model_release(tmp_path, path, 3.3) == pytest.approx(blank_us * 1e-6, abs=1e-9)
 
 
-def test_release_with_vref_ok_above_the_dip_fails(tmp_path):
+def test_release_with_the_monitor_below_the_dip_fails(tmp_path):
     path = tmp_path / "hacbor_model.params"
     params = unit_count_params(0.0, 2.0)
-    params["vref_ok_v"] = 0.5
+    params.update(vdda_fall_v=2.40, vdda_rise_v=2.45)
     model_params.write(path, params)
     with pytest.raises(SimulationError, match="did not move"):
         model_release(tmp_path, path, 3.3)
@@ -131,19 +131,20 @@ def test_release_without_assertion_fails():
         model.release_after_ready(wave, VDD, 5e-6)
 
 
-def test_ready_fall_level_known_answer():
-    # VDDA decays at 3.3 mV/us and READY, at VDDA level, drops at 1.2 V
-    when = (VDD - 1.2) / VDD * 1000
-    wave = wave_of(vdda=[(0, VDD), (1000, 0.0)],
-                   **{"xdut.xout.ready": [(0, VDD), (when, 1.2), (when + 0.001, 0.0),
-                                          (1000, 0.0)]})
-    assert model.ready_fall_level(wave, 10e-6) == pytest.approx(1.2, abs=1e-4)
+def test_monitor_levels_known_answer():
+    text = "fall_coarse_v = 2.781\nfall_v = 2.8012\nrise_v = 2.8893\nhyst_mv = 88.1\n"
+    assert model.monitor_levels(text) == pytest.approx((2.8012, 2.8893), abs=1e-9)
 
 
-def test_ready_low_before_the_decay_fails():
-    wave = wave_of(vdda=[(0, VDD), (100, VDD)], **{"xdut.xout.ready": [(0, 0.0), (100, 0.0)]})
-    with pytest.raises(MeasureError, match="READY low"):
-        model.ready_fall_level(wave, 10e-6)
+@pytest.mark.parametrize("text, message", [
+    ("rise_v = 2.88\n", "fall_v printed 0 times"),
+    ("fall_v = 2.88\nrise_v = 2.80\n", "fall 2.88 V and rise 2.8 V"),
+    ("fall_v = 2.80\nrise_v = abc\n", "not a number"),
+    ("error: the fine pass missed a trip\nfall_v = 2.80\nrise_v = 2.88\n", "reported an error"),
+])
+def test_monitor_levels_missing_swapped_or_garbled_fails(text, message):
+    with pytest.raises(MeasureError, match=message):
+        model.monitor_levels(text)
 
 
 def test_blank_time_known_answer():

@@ -15,7 +15,7 @@ REVIEW  := review_power_order review_vref_absent review_vref_late review_vref_ok
 MAGIC     ?= magic
 MAGICRC   ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-BLOCKS    ?= hacbor_amp hacbor_bias hacbor_hyst
+BLOCKS    ?= hacbor_amp hacbor_bias hacbor_hyst hacbor_divider
 DRAWN     := $(BLOCKS:%=build/layout/%.gds)
 
 # whole circuit at typical, on the drawn blocks

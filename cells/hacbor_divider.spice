@@ -79,13 +79,10 @@ xh4 h3   vssa vssa sky130_fd_pr__res_high_po w=0.69 l=6.3  $ half unit, two in p
 xh5 h3   vssa vssa sky130_fd_pr__res_high_po w=0.69 l=6.3
 
 * tap filter, 0.84 MHz with the 94 kOhm Thevenin resistance
-xcf tap vssa sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 2 pF, 120x down at 100 MHz
-
-* wire load estimates
-cw_tap tap vssa 10f
-cw_t3  t3  vssa 4f
-cw_t2  t2  vssa 4f
-cw_t1  t1  vssa 4f
-cw_t0  t0  vssa 4f
-cw_hseg hseg vssa 4f
+* Four 15.5 um units keep the area of one 31 um plate, above the 30 um
+* that the kit draws as one unit.
+xcf1 tap vssa sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5  $ 2 pF in all, 120x down at 100 MHz
+xcf2 tap vssa sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xcf3 tap vssa sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xcf4 tap vssa sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 .ends hacbor_divider

@@ -1,5 +1,5 @@
 # =============================================================================
-# hacbor_layout.tcl : draws hacbor_amp, hacbor_bias and hacbor_hyst
+# hacbor_layout.tcl : draws the HACBOR leaf blocks
 # =============================================================================
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 #       layout/hacbor_layout.tcl            (from the project root)
@@ -90,7 +90,7 @@ proc finish {cell} {
     gds write $cell.gds
 }
 
-set blocks {hacbor_hyst hacbor_amp hacbor_bias}
+set blocks {hacbor_hyst hacbor_amp hacbor_bias hacbor_divider}
 if {[info exists env(BLOCKS)]} { set blocks $env(BLOCKS) }
 foreach cell $blocks {
     set part [file join $root layout $cell.tcl]

@@ -12,7 +12,7 @@ import sys
 import klayout.lay as lay
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELLS = ("hacbor_amp", "hacbor_bias", "hacbor_hyst")
+CELLS = ("hacbor_amp", "hacbor_bias", "hacbor_hyst", "hacbor_divider")
 SIZE = 800
 
 

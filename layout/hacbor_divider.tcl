@@ -51,8 +51,9 @@ set rt_elements {}
 for {set i 0} {$i < $bit3_units} {incr i} { lappend rt_elements 1 }
 lappend rt_elements 1 1 1 2
 for {set i 0} {$i < 40} {incr i} { lappend rt_elements 1 }
+set rb_upper 67
 set rb_elements {}
-for {set i 0} {$i < 67} {incr i} { lappend rb_elements 1 }
+for {set i 0} {$i < $rb_upper} {incr i} { lappend rb_elements 1 }
 lappend rb_elements 2 1 1 1 2
 
 set rt_units [tcl::mathop::+ {*}$rt_elements]
@@ -147,8 +148,9 @@ lassign [serpentine $rb_strips $rb_elements $track_rb] rb_groups rb_drops
 # trim switches
 # =============================================================================
 # One W=9 finger a device, repeated 1, 2, 4 and 8 times for bits 3 to 0.
-# Their n-tap rings abut into one well on VCORE; a ring drawn in this cell
-# around them came out with a p implant too, beside the resistor cell.
+# The generator's own n-tap rings abut into one well on VCORE. A thin-oxide
+# tap ring drawn in this cell was written out with a p implant as well once
+# the resistor cell was placed, so it is not used.
 # Left stripes land on the upper metal2 row and right stripes on the lower.
 set y_switch -18.2
 set y_upper  [expr {$y_switch + 2.5}]
@@ -242,7 +244,7 @@ via2 $x_tap [expr {-$track_rt}]
 via2 $x_tap [expr {-$track_rb}]
 
 # hysteresis node after the half unit
-lassign [lindex $rb_drops 67] y_hseg x_hseg
+lassign [lindex $rb_drops $rb_upper] y_hseg x_hseg
 via2 $x_hseg $y_hseg
 seg metal3 0.3 $x_hseg $y_hseg $x_hseg -9.0
 
@@ -253,8 +255,9 @@ via1 $ring_x1 [expr {-$track_rb}]
 # =============================================================================
 # tap filter
 # =============================================================================
-# Cf as 2 x 2 units. The kit joins plates only along a column, so the top
-# plates are joined below the array and the bottom plates above it.
+# Cf as 2 x 2 units. The generator joins the plates only within a column,
+# so the top plates are joined along the bottom edge and the bottom plates
+# along the top edge.
 set x_cf [expr {$ring_x2 + 21.0}]
 set y_cf -9.0
 set x_cf_via [expr {$x_cf - 20.0}]

@@ -255,40 +255,32 @@ via1 $ring_x1 [expr {-$track_rb}]
 # =============================================================================
 # tap filter
 # =============================================================================
-# Cf as 2 x 2 units. The generator joins the plates only within a column,
-# so the top plates are joined along the bottom edge and the bottom plates
-# along the top edge.
-set x_cf [expr {$ring_x2 + 21.0}]
-set y_cf -9.0
-set x_cf_via [expr {$x_cf - 20.0}]
-place xcf sky130_fd_pr__cap_mim_m3_1 $x_cf $y_cf w 15.5 l 15.5 nx 2 ny 2
+# Cf as four units in a row under the strips. The generator joins no plates
+# along a row, so the bottom plates are joined in metal3 and the top plates
+# by a metal4 bar below the row.
+set x_cf  108.0
+set y_cf  -19.0
+set x_cf_left  [expr {$x_cf - 36.52}]
+set x_cf_right [expr {$x_cf + 36.52}]
+place xcf sky130_fd_pr__cap_mim_m3_1 $x_cf $y_cf w 15.5 l 15.5 nx 4 ny 1
+
+# bottom plates on VSSA, up to the ring
+rect metal3 $x_cf_left [expr {$y_cf - 7.95}] $x_cf_right [expr {$y_cf + 7.95}]
+set x_cf_vssa [expr {$x_cf_left + 2.0}]
+seg metal3 0.4 $x_cf_vssa [expr {$y_cf + 7.95}] $x_cf_vssa -9.8
+via2 $x_cf_vssa -9.8
+seg metal2 0.32 $x_cf_vssa -9.8 $x_cf_vssa [expr {-$ring_y}]
+via1 $x_cf_vssa [expr {-$ring_y}]
 
 # top plates on the tap
-set y_bar [expr {$y_cf - 18.05}]
-foreach x {-10.01 8.55} {
-    rect metal4 [expr {$x_cf + $x - 0.26}] [expr {$y_cf - 17.8}] \
-        [expr {$x_cf + $x + 0.26}] [expr {$y_cf - 17.1}]
+set y_bar [expr {$y_cf - 8.85}]
+foreach x {-28.57 -10.01 8.55 27.11} {
+    rect metal4 [expr {$x_cf + $x - 0.26}] $y_bar \
+        [expr {$x_cf + $x + 0.26}] [expr {$y_cf - 7.5}]
 }
-rect metal4 [expr {$x_cf_via - 0.25}] [expr {$y_bar - 0.25}] \
-    [expr {$x_cf + 8.81}] [expr {$y_bar + 0.25}]
+seg metal4 0.5 [expr {$x_cf - 28.57}] $y_bar $x_tap $y_bar
 seg metal3 0.3 $x_tap [expr {-$track_rt}] $x_tap $y_bar
-seg metal3 0.3 $x_tap $y_bar $x_cf_via $y_bar
-via3 $x_cf_via $y_bar
-
-# bottom plates on VSSA
-set y_bar [expr {$y_cf + 18.05}]
-foreach x {-0.86 17.7} {
-    rect metal4 [expr {$x_cf + $x - 0.26}] [expr {$y_cf + 17.1}] \
-        [expr {$x_cf + $x + 0.26}] [expr {$y_cf + 17.8}]
-}
-rect metal4 [expr {$x_cf_via - 0.25}] [expr {$y_bar - 0.25}] \
-    [expr {$x_cf + 17.96}] [expr {$y_bar + 0.25}]
-seg metal4 0.5 $x_cf_via 1.2 $x_cf_via $y_bar
-via3 $x_cf_via 1.2
-seg metal3 0.3 $x_cf_via 0.0 $x_cf_via 1.2
-via2 $x_cf_via 0.0
-seg metal2 0.32 $ring_x2 0.0 $x_cf_via 0.0
-via1 $ring_x2 0.0
+via3 $x_tap $y_bar
 
 # =============================================================================
 # ports

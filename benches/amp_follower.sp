@@ -9,6 +9,7 @@
 .include cells/hacbor_divider.spice
 .include cells/hacbor_hyst.spice
 .include cells/hacbor_out.spice
+.include cells/hacbor_vmon.spice
 
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
 
@@ -35,8 +36,9 @@ xhyst      hseg hyst 0 hacbor_hyst
 xbias      vdda 0 vbp vbpc vbn bias_ok hacbor_bias
 xdut       vdda 0 tap inn_amp cmp follow_h vbp vbpc hacbor_amp
 xtsw       vdda 0 vref inn_fb cmp pad follow_h follow_hb hacbor_tsw
-xout       vdda 0 vcore vref cmp test_h force_h vbp vbpc vbn bias_ok rst_n hyst tm_rst_n
-+ hacbor_out
+xvmon      vdda 0 vref vbp vdda_ok hacbor_vmon
+xout       vdda 0 vcore vref cmp test_h force_h vbp vbpc vbn bias_ok vdda_ok rst_n hyst
++ tm_rst_n hacbor_out
 
 * loop opening
 lbreak inn_fb inn_amp 1G
@@ -58,6 +60,7 @@ cw_follow_h follow_h 0 15f
 cw_test_h   test_h   0 10f
 cw_force_h  force_h  0 10f
 cw_bias_ok  bias_ok  0 5f
+cw_vdda_ok  vdda_ok  0 5f
 
 .control
 set num_threads=1

@@ -5,6 +5,7 @@
 
 .include cells/hacbor_amp.spice
 .include cells/hacbor_out.spice
+.include cells/hacbor_vmon.spice
 .include cells/hacbor_tsw.spice
 .include cells/hacbor_ls.spice
 .include cells/hacbor_divider.spice
@@ -33,8 +34,9 @@ xhyst      hseg hyst 0 hacbor_hyst
 xdut       vdda 0 vbp vbpc vbn bias_ok hacbor_bias
 xamp       vdda 0 tap inn cmp follow_h vbp vbpc hacbor_amp
 xtsw       vdda 0 vref inn cmp pad follow_h follow_hb hacbor_tsw
-xout       vdda 0 vcore vref cmp test_h force_h vbp vbpc vbn bias_ok rst_n hyst tm_rst_n
-+ hacbor_out
+xvmon      vdda 0 vref vbp vdda_ok hacbor_vmon
+xout       vdda 0 vcore vref cmp test_h force_h vbp vbpc vbn bias_ok vdda_ok rst_n hyst
++ tm_rst_n hacbor_out
 
 * loads and top-level wire estimates
 cpad        pad      0 5p
@@ -51,6 +53,7 @@ cw_follow_h follow_h 0 15f
 cw_test_h   test_h   0 10f
 cw_force_h  force_h  0 10f
 cw_bias_ok  bias_ok  0 5f
+cw_vdda_ok  vdda_ok  0 5f
 
 .control
 set num_threads=1

@@ -27,8 +27,9 @@ xhyst      hseg hyst 0 hacbor_hyst
 xbias      vdda 0 vbp vbpc vbn bias_ok hacbor_bias
 xamp       vdda 0 tap inn_amp cmp follow_h vbp vbpc hacbor_amp
 xtsw       vdda 0 vref inn_fb cmp pad follow_h follow_hb hacbor_tsw
-xout       vdda 0 vcore vref cmp test_h force_h vbp vbpc vbn bias_ok rst_n hyst tm_rst_n
-+ hacbor_out
+xvmon      vdda 0 vref vbp vdda_ok hacbor_vmon
+xout       vdda 0 vcore vref cmp test_h force_h vbp vbpc vbn bias_ok vdda_ok rst_n hyst
++ tm_rst_n hacbor_out
 
 * loop opening
 lbreak inn_fb inn_amp 1G

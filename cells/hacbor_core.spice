@@ -18,9 +18,12 @@ xbias vdda vssa vbp vbpc vbn bias_ok hacbor_bias
 xamp  vdda vssa tap inn cmp follow_h vbp vbpc hacbor_amp
 xtsw  vdda vssa vref inn cmp pad follow_h follow_hb hacbor_tsw
 
+* VDDA monitor
+xvmon vdda vssa vref vbp vdda_ok hacbor_vmon
+
 * reset logic
-xout vdda vssa vcore vref cmp test_h force_h vbp vbpc vbn bias_ok rst_n hyst tm_rst_n
-+ hacbor_out
+xout vdda vssa vcore vref cmp test_h force_h vbp vbpc vbn bias_ok vdda_ok rst_n hyst
++ tm_rst_n hacbor_out
 
 * wire load estimates between blocks
 cw_tap      tap      vssa 15f
@@ -34,4 +37,5 @@ cw_follow_h follow_h vssa 15f
 cw_test_h   test_h   vssa 10f
 cw_force_h  force_h  vssa 10f
 cw_bias_ok  bias_ok  vssa 5f
+cw_vdda_ok  vdda_ok  vssa 5f
 .ends hacbor_core

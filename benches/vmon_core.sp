@@ -1,0 +1,94 @@
+* vmon_core : RST_N through VDDA decay, step and ripple, core rail at 1.8 V
+
+.include cells/hacbor_core.spice
+.include benches/hacbor_fixture.spice
+
+.param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
+.param v_top={vdd} t_edge=50u t_fall={(vdd-0.9)/3.3k} v_low=0.9 a_ripple=0
+
+* VDDA up in 10 us, held to t_edge, then down to v_low in t_fall, with an
+* optional 1 MHz sine in series
+vvdda   vdda      ripple pwl(0 0 10u {v_top} {t_edge} {v_top} {t_edge+t_fall} {v_low})
+vripple ripple    0      sin(0 {a_ripple} 1meg 10u)
+vvcore  vcore_src 0      pwl(0 0 15u 0 25u 1.8)
+vvref   vref_src  0      dc 1.0
+vtest   test_cmd  0      dc 0
+vfollow follow_cmd 0     dc 0
+vforce  force_cmd 0      dc 0
+bhalf   half      0      v = v(vdda) / 2
+
+.control
+set num_threads=1
+save rst_n vdda half
+set failed = 0
+
+* -----------------------------------------------------------------------------
+* decay at 3.3 V/ms
+* -----------------------------------------------------------------------------
+tran 10n 900u 0 50n
+let released = -1
+let t_assert = -1
+let t_end = -1
+let assert_vdda = -1
+meas tran released min v(rst_n) from=45u to=50u
+meas tran t_assert when v(rst_n)=v(half) fall=1 from=50u
+meas tran assert_vdda find v(vdda) when v(rst_n)=v(half) fall=1 from=50u
+meas tran t_end when v(vdda)=1.0 fall=1 from=50u
+if released < 2.7 | t_assert < 0 | t_end < 0
+  echo "error: RST_N was not released before the decay, or not asserted in it"
+  set failed = 1
+else
+  let t_from = t_assert + 1u
+  let decay_max = 10
+  meas tran decay_max max v(rst_n) from=$&t_from to=$&t_end
+  echo "decay_released_v = $&released"
+  echo "decay_assert_vdda_v = $&assert_vdda"
+  echo "decay_rst_max_v = $&decay_max"
+end
+
+* -----------------------------------------------------------------------------
+* step from 3.3 to 2.5 V in 10 ns
+* -----------------------------------------------------------------------------
+alterparam v_top = 3.3
+alterparam t_fall = 10n
+alterparam v_low = 2.5
+reset
+tran 1n 55u 0 10n
+let released = -1
+let t_assert = -1
+meas tran released min v(rst_n) from=45u to=50u
+meas tran t_assert when v(rst_n)=v(half) fall=1 from=50u
+if released < 2.7 | t_assert < 0
+  echo "error: RST_N was not released before the step, or not asserted after it"
+  set failed = 1
+else
+  let step_delay = (t_assert - 50u) * 1e6
+  echo "step_released_v = $&released"
+  echo "step_delay_us = $&step_delay"
+end
+
+* -----------------------------------------------------------------------------
+* 300 mV pp at 1 MHz about 3.15 V
+* -----------------------------------------------------------------------------
+alterparam v_top = 3.15
+alterparam t_edge = 1
+alterparam a_ripple = 0.15
+reset
+tran 2n 70u 0 20n
+let trough = 10
+let ripple_min = -1
+meas tran trough min v(vdda) from=40u to=70u
+meas tran ripple_min min v(rst_n) from=40u to=70u
+if trough > 3.01 | ripple_min < 0
+  echo "error: the ripple did not reach its trough, or RST_N was not read"
+  set failed = 1
+else
+  echo "ripple_trough_v = $&trough"
+  echo "ripple_rst_min_v = $&ripple_min"
+end
+
+if $failed = 1
+  echo "error: a measure did not find its event"
+end
+.endc
+.end

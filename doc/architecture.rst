@@ -3,7 +3,7 @@ HACBOR architecture as built
 =================================
 
 This is the plan of the monitor as it stands in ``cells/``. It follows the
-HACBOR architecture document, and section 6 lists where the built circuit
+HACBOR architecture document, and section 7 lists where the built circuit
 departs from it.
 
 1 Design
@@ -60,6 +60,9 @@ hacbor_ls       nfet input against an always-on PMOS, then inverters        0 (2
                                                                             when high)
 hacbor_out      buffer, hold latch, blanking timer, VREF_OK, READY,         1.2 uA
                 RST_N driver, HYST, TM_RST_N shifter
+hacbor_vmon     56-unit res_high_po string on VDDA, PMOS-pair comparator    1.35 uA
+                against VREF, current sensor, hysteresis unit shorted
+                while VDDA_OK is low
 ==============  ==========================================================  ==========
 
 The bias is a beta-multiplier. Four NMOS units (W=1 L=4) over R = 118 kOhm
@@ -116,7 +119,8 @@ tt and 1.6 to 4.8 us over the corners (model bench, whole run at commit
 06af55f), so the latch opens only a full blanking delay after TEST falls or READY
 rises.
 
-READY = BIAS_OK AND VREF_OK. VREF_OK compares VREF in a PMOS-input
+READY = BIAS_OK AND VREF_OK AND VDDA_OK, where VDDA_OK comes from the VDDA
+monitor of section 6. VREF_OK compares VREF in a PMOS-input
 comparator with a level made without VDDA: 0.70 of a weak-inversion NMOS
 diode voltage plus a PTAT current into a res_high_po network (14 and 33
 units). The PTAT current comes from a weak-inversion beta-multiplier with
@@ -139,7 +143,51 @@ whose gate is the VDDA-level tm_ok, against a PMOS pull-up gated by the
 same signal, and a VCORE inverter drives TM_RST_N. With VDDA absent the
 nfet is off, the pull-up is on and TM_RST_N is low.
 
-6 Changes from the plan
+6 VDDA monitor
+==============
+
+hacbor_vmon holds READY low while VDDA is below about 2.8 V, so that the
+amplifier, the latch and the RST_N driver never run below their range with
+RST_N released. Its pins are given below.
+
+=========  =======  ==============================================
+Pin        Domain   Function
+=========  =======  ==============================================
+VDDA       supply   string top and comparator supply
+VSSA       ground   string bottom
+VREF       1.000 V  reference, shared with the amplifier and VREF_OK
+VBP        bias     PMOS gate of the bias unit
+VDDA_OK    VDDA     high while VDDA is above the trip
+=========  =======  ==============================================
+
+A string of 56 res_high_po units (w=0.35 l=62, about 57 kOhm each) divides
+VDDA, with the tap 20 units above VSSA. It draws 0.94 uA at 3.3 V and tt.
+The comparator trips when the tap crosses VREF, which puts the falling trip
+at 56/20 VREF = 2.80 V. While VDDA_OK is low an nfet shorts the bottom unit,
+so the rising trip is 55/19 VREF = 2.895 V, and the hysteresis is about
+95 mV less the share of the switch resistance. Every ratio is a count of
+units, so the trips follow VREF alone.
+
+The comparator is built like the VREF_OK comparator. A PMOS pair of W=16 L=8
+in its own n-well on the tail is fed from VBP by a W=1 L=8 tail, and an NMOS
+mirror load drives an NMOS second stage with a VBP load. A PMOS pair suits
+the 1.0 V input, which leaves the tail about 0.4 V at VDDA = 2.70 V, ss and
+-40 C. The offset sigma of the pair is about 2 mV at the tap, or 6 mV at
+VDDA.
+
+VDDA_OK is NOR(second, idle), where the second-stage output is high while the
+tap is below VREF. The node idle is pulled up by a source of about a fifth of
+the tail current and pulled down by a double copy of the mirror diode
+current, which is at least half the tail current in either decision. When the
+tail or the pair carries no current (the bias is off, or VDDA is too low for
+the pair), idle rises and VDDA_OK falls, whatever charge the first stage
+holds. As VDDA falls, the VREF half of the pair loses its current first
+because VREF lies above the tap, so the comparator reads not OK before the
+sensor takes over. Capacitors of about 35 fF from second and idle to VDDA
+start both nodes at VDDA at power-up, while VBP still sits at VDDA and no
+device pulls them.
+
+7 Changes from the plan
 =======================
 
 The built circuit departs from the HACBOR architecture document as follows.
@@ -174,7 +222,7 @@ The built circuit departs from the HACBOR architecture document as follows.
   the last TM_RST_N reset, arm or exit and the window holds 5A69h, so the
   window cleared by a reset cannot supply the key's leading 0.
 
-7 Chip-level views
+8 Chip-level views
 ==================
 
 The SystemVerilog top ``hacbor`` (model/hacbor.sv) joins hacbor_tmctl and
@@ -185,8 +233,7 @@ TM_RST_N through a 2 ns delay that stands for the VCORE shifter.
 
 The model's readiness levels come from block runs at the same corner, not
 from defaults: the VREF_OK trip, the VDDA at which READY falls on a slow
-decay (1.04 to 1.25 V, since READY does not supervise VDDA), and the
-blanking time after TEST falls. As in the transistors, a low READY holds the
+decay (the monitor's falling trip), and the blanking time after TEST falls. As in the transistors, a low READY holds the
 model's latch tripped and its blanking timer in reset, so RST_N is released
 one blanking time after READY returns.
 

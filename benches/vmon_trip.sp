@@ -1,6 +1,6 @@
 * vmon_trip : VDDA monitor trips, hysteresis and current
 * A coarse pass at 10 mV/us finds both trips, then a second pass crosses each
-* at 1 mV/us. The monitor runs on the drawn bias, loaded by one NAND input of
+* at 0.5 mV/us. The monitor runs on the drawn bias, loaded by one NAND input of
 * hacbor_out.
 
 .param f_hi=3.0 f_lo=2.55 t_f=45u r_lo=2.65 r_hi=3.05 t_r=40u
@@ -88,7 +88,7 @@ echo "idda_ua = $&idda_ua"
 echo "icmp_ua = $&icmp_ua"
 
 * -----------------------------------------------------------------------------
-* fine pass, 1 mV/us
+* fine pass, 0.5 mV/us
 * -----------------------------------------------------------------------------
 * The coarse crossings lag the trips by some 20 mV, so each window opens
 * 50 mV on the far side of its coarse crossing.
@@ -100,14 +100,14 @@ alterparam f_hi = $&a
 alterparam f_lo = $&b
 alterparam r_lo = $&c
 alterparam r_hi = $&d
-alterparam t_f = 60u
-alterparam t_r = 60u
+alterparam t_f = 120u
+alterparam t_r = 120u
 reset
-tran 20n 185u 0 100n
+tran 20n 305u 0 100n
 let fall_v = -1
 let rise_v = -1
 meas tran fall_v find v(vdda) when v(vdda_ok)=v(half) fall=1 from=30u
-meas tran rise_v find v(vdda) when v(vdda_ok)=v(half) rise=1 from=105u
+meas tran rise_v find v(vdda) when v(vdda_ok)=v(half) rise=1 from=165u
 if fall_v < 0 | rise_v < 0
   echo "error: the fine pass missed a trip"
   set failed = 1

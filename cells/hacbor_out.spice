@@ -142,13 +142,13 @@ xsq2_pb vref_ok    ref_square vrok_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0
 xsq2_na vref_ok    ref_square vssa     vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsq2_nb vref_ok    pt_kick    vssa     vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ready_n = NAND(bias_ok, vref_ok, vdda_ok), logic size
-xrdy_pa ready_n  bias_ok vdda     vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrdy_pb ready_n  vref_ok vdda     vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrdy_pc ready_n  vdda_ok vdda     vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrdy_na ready_n  bias_ok rdy_mid1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrdy_nb rdy_mid1 vref_ok rdy_mid2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrdy_nc rdy_mid2 vdda_ok vssa     vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ready_n = NAND(bias_ok, vref_ok, vdda_ok), NMOS widened for the stack of three
+xrdy_pa ready_n  bias_ok vdda     vdda sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xrdy_pb ready_n  vref_ok vdda     vdda sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xrdy_pc ready_n  vdda_ok vdda     vdda sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xrdy_na ready_n  bias_ok rdy_mid1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrdy_nb rdy_mid1 vref_ok rdy_mid2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrdy_nc rdy_mid2 vdda_ok vssa     vssa sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * logic size
 xrdy_p  ready ready_n vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrdy_n  ready ready_n vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

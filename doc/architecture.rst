@@ -176,7 +176,8 @@ in its own n-well on the tail is fed from VBP by a W=1 L=8 tail, and an NMOS
 mirror load drives an NMOS second stage with a VBP load. A PMOS pair suits
 the 1.0 V input, which leaves the tail about 0.4 V at VDDA = 2.70 V, ss and
 -40 C. The offset sigma of the pair is about 2 mV at the tap, or 6 mV at
-VDDA.
+VDDA. Without the string the monitor draws 0.41 uA at tt and 0.60 uA at ff,
+125 C and 3.6 V, where the string adds 1.10 uA.
 
 VDDA_OK is NOR(second, idle), where the second-stage output is high while the
 tap is below VREF. The node idle is pulled up by a source of about a fifth of

@@ -5,11 +5,14 @@
 
 .param f_hi=3.0 f_lo=2.55 t_f=45u r_lo=2.65 r_hi=3.05 t_r=40u
 
-* power-up, fall, rise, back to the corner supply, then a decay to 0.9 V at
-* 10 mV/us that only the coarse pass reaches
+* power-up, fall, rise, back to the corner supply. Only the coarse pass goes
+* on to a decay to 0.9 V at 10 mV/us, a second power-up and a drop to 1.5 V
+* in 100 ns. At 1.5 V, ss and -40 C the pair carries no current while the
+* bias still runs, so the drop reads the current sensor.
 vvdda  vdda     0 pwl(0 0 10u {vdd} 30u {vdd} 35u {f_hi} 40u {f_hi} {40u+t_f} {f_lo}
 + {45u+t_f} {f_lo} {50u+t_f} {r_lo} {55u+t_f} {r_lo} {55u+t_f+t_r} {r_hi}
-+ {60u+t_f+t_r} {r_hi} {65u+t_f+t_r} {vdd} 195u {vdd} {195u+(vdd-0.9)*100u} 0.9)
++ {60u+t_f+t_r} {r_hi} {65u+t_f+t_r} {vdd} 195u {vdd} {195u+(vdd-0.9)*100u} 0.9
++ 475u 0.9 480u {vdd} 520u {vdd} 520.1u 1.5)
 vmon   vdda     vdda_mon dc 0
 vvref  vref_src 0 dc 1.0
 rvref  vref_src vref 10k
@@ -34,7 +37,7 @@ set failed = 0
 * -----------------------------------------------------------------------------
 * coarse pass, 10 mV/us
 * -----------------------------------------------------------------------------
-tran 20n 470u 0 100n
+tran 20n 570u 0 100n
 
 * VDDA_OK must stay low through the power-up ramp from 1.0 to 2.4 V
 let t_lo = -1
@@ -62,6 +65,16 @@ else
   let t_from = t_trip + 2u
   meas tran decay_max max v(vdda_ok) from=$&t_from to=$&t_end
 end
+
+* and after the drop, once it was high again
+let back_min = -1
+let drop_max = -1
+meas tran back_min min v(vdda_ok) from=510u to=520u
+meas tran drop_max max v(vdda_ok) from=525u to=570u
+if back_min < 2.7
+  echo "error: VDDA_OK not high again before the drop"
+  set failed = 1
+end
 let fall_coarse = -1
 let rise_coarse = -1
 meas tran fall_coarse find v(vdda) when v(vdda_ok)=v(half) fall=1 from=30u
@@ -81,6 +94,7 @@ let icmp_ua = (i_total - abs(i_string)) * 1e6
 let istring_ua = abs(i_string) * 1e6
 echo "powerup_ok_max_v = $&powerup_max"
 echo "decay_ok_max_v = $&decay_max"
+echo "drop_ok_max_v = $&drop_max"
 echo "fall_coarse_v = $&fall_coarse"
 echo "rise_coarse_v = $&rise_coarse"
 echo "istring_ua = $&istring_ua"

@@ -74,7 +74,10 @@ meas tran drop_max max v(vdda_ok) from=525u to=570u
 if back_min < 2.7
   echo "error: VDDA_OK not high again before the drop"
   set failed = 1
+  let drop_max = -1
 end
+
+* coarse trips
 let fall_coarse = -1
 let rise_coarse = -1
 meas tran fall_coarse find v(vdda) when v(vdda_ok)=v(half) fall=1 from=30u

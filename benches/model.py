@@ -4,6 +4,7 @@
 # =============================================================================
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -240,15 +241,31 @@ def vref_ok_level(wave, vdd, start):
     return value_at(wave["time"], wave["vref"], when)
 
 
+def printed_once(text, name):
+    """A value that ngspice prints once from meas and once from echo.
+
+    The meas line carries more digits, so it is the one returned, and the
+    echoed copy must agree with it.
+    """
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.MULTILINE)
+    found = pattern.findall(text)
+    if not found:
+        raise MeasureError(f"monitor bench: {name} is not printed")
+    try:
+        values = [float(value) for value in found]
+    except ValueError:
+        raise MeasureError(f"monitor bench: {name} is not a number") from None
+    if any(abs(value - values[0]) > 1e-4 * abs(values[0]) for value in values):
+        raise MeasureError(f"monitor bench: {name} printed as {found}")
+    return values[0]
+
+
 def monitor_levels(text):
     """Falling and rising VDDA trips printed by the monitor's block bench."""
     if "error" in text.lower():
         raise MeasureError("the monitor bench reported an error")
-    try:
-        falling = model_params.figure(text, "fall_v")
-        rising = model_params.figure(text, "rise_v")
-    except model_params.ParamError as error:
-        raise MeasureError(f"monitor bench: {error}") from None
+    falling = printed_once(text, "fall_v")
+    rising = printed_once(text, "rise_v")
     if not 0.0 < falling < rising:
         raise MeasureError(f"monitor trips fall {falling} V and rise {rising} V")
     return falling, rising

@@ -132,14 +132,17 @@ def test_release_without_assertion_fails():
 
 
 def test_monitor_levels_known_answer():
-    text = "fall_coarse_v = 2.781\nfall_v = 2.8012\nrise_v = 2.8893\nhyst_mv = 88.1\n"
-    assert model.monitor_levels(text) == pytest.approx((2.8012, 2.8893), abs=1e-9)
+    text = ("fall_coarse_v = 2.781\nfall_v              =  2.801234e+00\n"
+            "rise_v              =  2.889345e+00\nfall_v = 2.80123\nrise_v = 2.88935\n"
+            "hyst_mv = 88.1\n")
+    assert model.monitor_levels(text) == pytest.approx((2.801234, 2.889345), abs=1e-9)
 
 
 @pytest.mark.parametrize("text, message", [
-    ("rise_v = 2.88\n", "fall_v printed 0 times"),
+    ("rise_v = 2.88\n", "fall_v is not printed"),
     ("fall_v = 2.88\nrise_v = 2.80\n", "fall 2.88 V and rise 2.8 V"),
     ("fall_v = 2.80\nrise_v = abc\n", "not a number"),
+    ("fall_v = 2.80\nfall_v = 2.90\nrise_v = 2.95\n", "printed as"),
     ("error: the fine pass missed a trip\nfall_v = 2.80\nrise_v = 2.88\n", "reported an error"),
 ])
 def test_monitor_levels_missing_swapped_or_garbled_fails(text, message):

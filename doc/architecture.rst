@@ -236,10 +236,13 @@ controller's asynchronous flops would see no edge, so the top passes
 TM_RST_N through a 2 ns delay that stands for the VCORE shifter.
 
 The model's readiness levels come from block runs at the same corner, not
-from defaults: the VREF_OK trip, the VDDA at which READY falls on a slow
-decay (the monitor's falling trip), and the blanking time after TEST falls. As in the transistors, a low READY holds the
-model's latch tripped and its blanking timer in reset, so RST_N is released
-one blanking time after READY returns.
+from defaults: the VREF_OK trip, the monitor's falling and rising VDDA trips
+from its own block bench (``vmon_trip``) on the corner's netlist, and the
+blanking time after TEST falls. The model holds VDDA_OK between the two
+trips. As in the transistors, a low READY holds the model's latch tripped
+and its blanking timer in reset, so RST_N is released one blanking time
+after READY returns. The model bench compares that release with the
+transistors' after a VDDA dip to 2.5 V.
 
 The d_cosim bench ``testmode`` runs hacbor_tmctl in Icarus against
 hacbor_core on transistors. The controller's outputs reach the core through

@@ -420,6 +420,32 @@ The extraction counts the MIM top plate's metal4 over the metal3 bottom plate
 so the extracted follower's unity-gain frequency is about 4% lower than the
 schematic's.
 
+5.9 Tap ring under the resistor implant
+----------------------------------------
+A thin-oxide n-tap ring drawn in the top cell around the divider's trim
+switches came out of Magic with a p implant over it once the resistor cell
+was placed, and Magic then judged it by the p-tap rules. The switches now
+use the pfet generator's own guard rings, abutted into one well and tied to
+VCORE by a metal1 strap.
+
+5.10 Open strip of a parallel pair
+----------------------------------
+In the first divider drawing the link at the VSSA end of the string reached
+only one strip of the last half unit (two strips in parallel), and LVS found
+the other strip unconnected. The link now runs to the pair's far strip.
+
+5.11 Thick-oxide marker at the test-switch ring
+-----------------------------------------------
+KLayout reported hvi.1 (0.54 um against 0.6 um) on the top bar of the
+NMOS tie ring of hacbor_tsw, as in 5.5. The tap on that bar is now 0.5 um
+wide.
+
+5.12 Divider rows without VDDA
+------------------------------
+signoff refused the divider's rows, because their deck never uses the
+corner's supply. The divider has no VDDA and its rail is held at 1.62 V, so
+each row carries that reason.
+
 6 Benches
 =========
 
@@ -448,6 +474,25 @@ READY was never low. The same 5 ns run then reads 0.090 V, from one sample
 of trapezoidal ringing of alternating sign 7 ns after READY fell, and the
 testbench at 50 ns reads 0.015 V. Both runs were copies of the deck that
 ``signoff sim`` wrote at tt, run with ``ngspice -b`` and not kept.
+
+6.4 TM_RST_N on READY's edge
+-----------------------------
+With the VDDA monitor, READY falls while VCORE is up, and ``vdda_dip`` read
+``dip_18_tm_max_v`` as 0.347 V at ss_cold, against 0.3 V. One time point
+caught READY at 0.071 V, below a tenth of VDDA, while TM_RST_N was still
+falling at 0.358 V. The testbench now leaves out the first 50 ns after each
+READY edge (READY at half of VDDA), and the row ``dip_tm_delay`` bounds
+TM_RST_N's fall after READY's by the same 50 ns. It reads 0.30 ns at tt and
+0.36 ns at ss_cold, because the shifter switches before READY has reached
+half of VDDA, and ``dip_18_tm_max_v`` then reads 0.005 and 0.009 V
+(``signoff sim signoff/hacbor.toml vdda_dip`` at commit b545eaf).
+
+6.5 Figure printed twice
+------------------------
+The model bench runs the monitor's block bench in batch ngspice and read the
+falling trip from its output. A ``meas`` prints its result and the bench
+echoes it again, so the first run stopped on ``fall_v`` printed twice. The
+model bench takes the meas line and fails unless the echoed copy agrees.
 
 7 Crossed corners
 =================
@@ -759,3 +804,44 @@ method's own ringing. The same deck with Gear integration (a scratch run at
 ff_hot, not kept) rose cleanly to 3.612 V and released at 9.536 us against
 9.541 us. ``ramp_fast`` now integrates by Gear.
 
+
+11 VDDA monitor
+===============
+
+11.1 Comparator current at ff_hot
+---------------------------------
+The first monitor fed its tail, second-stage load and sensor source from
+W=1 L=4 copies of the bias unit, and drew 1.49 uA without its string at
+ff_hot, against 1.5 uA. The tail and the load are now L=8 and the sensor
+source W=0.42 L=16, and ``vmon_trip.icmp_ua`` reads 0.41, 0.31 and 0.60 uA
+at tt, ss_cold and ff_hot.
+
+11.2 Release read on a ringing point
+------------------------------------
+With READY a three-input NAND of minimum NMOS, the model bench at ff_hot
+read the transistors' release after READY returned as 1.49 us early. Its
+run integrates by trapezoid with a 100 ns step limit, and one point of
+RST_N rang up past half of VDDA as READY returned, which the bench took as
+the release. The same deck with Gear, or with a 10 ns limit, gave the true
+delay. The three series NMOS of the NAND are now W=1.5, which gives the
+pull-down of the former two-input gate, and the ringing point is gone.
+
+11.3 Fast drop to 1.0 V at -40 C
+--------------------------------
+A drop of VDDA from 3.3 to 1.0 V in 100 ns at ss and -40 C left VDDA_OK
+at about 1.0 V, because no thick-oxide device conducts at 1.0 V and -40 C,
+so nothing pulls the node down. On the slow decays of ``vmon_trip`` and
+``vmon_core`` VDDA_OK and RST_N stay low down to 1.0 V at every corner. The
+drop row of ``vmon_trip`` therefore takes VDDA to 1.5 V, where the pair is
+off and the bias still runs, so it tests the current sensor, and the
+datasheet states the fast drop below 1.5 V as a limit of the monitor.
+
+11.4 Release after a VDDA dip
+-----------------------------
+With READY following VDDA, the model bench compares the release after a
+VDDA dip to 2.5 V instead of a VREF dip. The transistors release 0.21, 0.19
+and 0.13 us before the model at tt, ss_cold and ff_hot (4 to 8 % of the
+blanking time measured after TEST falls), against 0.03 to 0.08 us on the
+VREF dip. The runs (``signoff sim signoff/hacbor.toml model``, commit
+b545eaf) did not show the cause, and the difference stays within the
+row's 0.3 us.

@@ -22,7 +22,7 @@ cpad  pad 0   5p
 
 .control
 set num_threads=1
-dc vout 0.8 1.2 0.005
+dc vout 0.8 1.3 0.005
 let ron = (v(out) - v(pad)) / 10u
 let ron_max = vecmax(ron)
 let ron_min = vecmin(ron)
@@ -41,7 +41,7 @@ if ron_mid > 0 and ron_min > 0
   echo "ron_max_ohm = $&ron_max"
   echo "pad_pole_mhz = $&pole_mhz"
 else
-  echo "error: TG3 does not conduct across 0.8 to 1.2 V"
+  echo "error: TG3 does not conduct across 0.8 to 1.3 V"
 end
 .endc
 .end

@@ -34,13 +34,14 @@ let tm_window = 50n
 * dip, core rail at 1.8 V
 * -----------------------------------------------------------------------------
 * The dip runs at a 5 ns maximum step, because at 50 ns the hold latch
-* can flip falsely when READY returns. READY counts as low below a tenth of
-* VDDA, and at any level while VDDA is below 1.0 V, where the bias cannot
+* can flip falsely when READY returns. READY counts as low below nine tenths
+* of VDDA, and at any level while VDDA is below 1.0 V, where the bias cannot
 * run. TM_RST_N follows READY through the shifter by a few gate delays, so
-* the first tm_window after each READY edge (at half of VDDA) is left out
+* tm_window on either side of each READY edge (at half of VDDA) is left out
 * and the delay is printed as a figure of its own, negative where TM_RST_N
-* falls first. The sentinel of -10 V
-* drops the other points from the maximum.
+* falls first. The sentinel of -10 V drops the other points from the
+* maximum. After READY returns, the latch holds TM_RST_N low until it
+* releases RST_N.
 tran 1n 150u 0 5n
 meas tran rst_before min v(rst_n) from=50u to=60u
 meas tran rst_dip min v(rst_n) from=60u to=82u
@@ -51,10 +52,10 @@ let ready_rise = -1
 meas tran ready_fall when ready_gap=0 fall=1 from=55u
 let ready_from = max(ready_fall, 55u)
 meas tran ready_rise when ready_gap=0 rise=1 from=$&ready_from
-let edge_fall = (time ge ready_fall) & (time lt ready_fall + tm_window)
-let edge_rise = (time ge ready_rise) & (time lt ready_rise + tm_window)
+let edge_fall = (time gt ready_fall - tm_window) & (time lt ready_fall + tm_window)
+let edge_rise = (time gt ready_rise - tm_window) & (time lt ready_rise + tm_window)
 let edge = edge_fall | edge_rise
-let low = ((v(xdut.xout.ready) lt 0.1 * v(vdda)) | (v(vdda) lt 1.0)) & (edge eq 0)
+let low = ((v(xdut.xout.ready) lt 0.9 * v(vdda)) | (v(vdda) lt 1.0)) & (edge eq 0)
 let tm_low = v(tm_rst_n) * low - 10 * (1 - low)
 let tm_max = vecmax(tm_low)
 if mean(low) = 0
@@ -72,7 +73,22 @@ let tm_delay = (tm_fall - ready_fall) * 1e9
 echo "dip_18_rst_before_min_v = $&rst_before"
 echo "dip_18_rst_dip_min_v = $&rst_dip"
 echo "dip_18_rst_back_min_v = $&rst_back"
+let rst_gap = v(rst_n) - v(vdda) / 2
+let released = -1
+let hold_max = -1
+meas tran released when rst_gap=0 rise=1 from=$&ready_from
+if (ready_rise < 0) | (released < ready_rise + 2 * tm_window)
+  echo "error: READY did not return, or RST_N was released with it, in the dip at 1.8 V"
+  set failed = 1
+else
+  let hold_from = ready_rise + tm_window
+  let hold_to = released - tm_window
+  meas tran hold_max max v(tm_rst_n) from=$&hold_from to=$&hold_to
+end
+let release_us = (released - ready_rise) * 1e6
 echo "dip_18_tm_max_v = $&tm_max"
+echo "dip_18_tm_hold_max_v = $&hold_max"
+echo "dip_18_release_us = $&release_us"
 echo "dip_18_tm_delay_ns = $&tm_delay"
 
 * -----------------------------------------------------------------------------
@@ -90,10 +106,10 @@ let ready_rise = -1
 meas tran ready_fall when ready_gap=0 fall=1 from=55u
 let ready_from = max(ready_fall, 55u)
 meas tran ready_rise when ready_gap=0 rise=1 from=$&ready_from
-let edge_fall = (time ge ready_fall) & (time lt ready_fall + tm_window)
-let edge_rise = (time ge ready_rise) & (time lt ready_rise + tm_window)
+let edge_fall = (time gt ready_fall - tm_window) & (time lt ready_fall + tm_window)
+let edge_rise = (time gt ready_rise - tm_window) & (time lt ready_rise + tm_window)
 let edge = edge_fall | edge_rise
-let low = ((v(xdut.xout.ready) lt 0.1 * v(vdda)) | (v(vdda) lt 1.0)) & (edge eq 0)
+let low = ((v(xdut.xout.ready) lt 0.9 * v(vdda)) | (v(vdda) lt 1.0)) & (edge eq 0)
 let tm_low = v(tm_rst_n) * low - 10 * (1 - low)
 let tm_max = vecmax(tm_low)
 if mean(low) = 0
@@ -120,10 +136,10 @@ let ready_rise = -1
 meas tran ready_fall when ready_gap=0 fall=1 from=55u
 let ready_from = max(ready_fall, 55u)
 meas tran ready_rise when ready_gap=0 rise=1 from=$&ready_from
-let edge_fall = (time ge ready_fall) & (time lt ready_fall + tm_window)
-let edge_rise = (time ge ready_rise) & (time lt ready_rise + tm_window)
+let edge_fall = (time gt ready_fall - tm_window) & (time lt ready_fall + tm_window)
+let edge_rise = (time gt ready_rise - tm_window) & (time lt ready_rise + tm_window)
 let edge = edge_fall | edge_rise
-let low = ((v(xdut.xout.ready) lt 0.1 * v(vdda)) | (v(vdda) lt 1.0)) & (edge eq 0)
+let low = ((v(xdut.xout.ready) lt 0.9 * v(vdda)) | (v(vdda) lt 1.0)) & (edge eq 0)
 let tm_low = v(tm_rst_n) * low - 10 * (1 - low)
 let tm_max = vecmax(tm_low)
 if mean(low) = 0
@@ -155,10 +171,10 @@ let ready_rise = -1
 meas tran ready_fall when ready_gap=0 fall=1 from=55u
 let ready_from = max(ready_fall, 55u)
 meas tran ready_rise when ready_gap=0 rise=1 from=$&ready_from
-let edge_fall = (time ge ready_fall) & (time lt ready_fall + tm_window)
-let edge_rise = (time ge ready_rise) & (time lt ready_rise + tm_window)
+let edge_fall = (time gt ready_fall - tm_window) & (time lt ready_fall + tm_window)
+let edge_rise = (time gt ready_rise - tm_window) & (time lt ready_rise + tm_window)
 let edge = edge_fall | edge_rise
-let low = ((v(xdut.xout.ready) lt 0.1 * v(vdda)) | (v(vdda) lt 1.0)) & (edge eq 0)
+let low = ((v(xdut.xout.ready) lt 0.9 * v(vdda)) | (v(vdda) lt 1.0)) & (edge eq 0)
 let tm_low = v(tm_rst_n) * low - 10 * (1 - low)
 let tm_max = vecmax(tm_low)
 if mean(low) = 0

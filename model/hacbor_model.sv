@@ -121,13 +121,15 @@ module hacbor_model #(parameter PARAMS = "") (
     // -------------------------------------------------------------------------
     // VDDA monitor
     // -------------------------------------------------------------------------
-    // Between its two trips the monitor keeps its state, and it starts not-OK.
-    initial vdda_ok = 1'b0;
-
-    always @(vdda, vdda_fall_v, vdda_rise_v)
-        if (vdda < vdda_fall_v)
-            vdda_ok = 1'b0;
-        else if (vdda > vdda_rise_v)
+    // The trips are measured with VREF at 1.000 V and scale with VREF, since
+    // the monitor compares a tap of VDDA with it. Between the two trips the
+    // monitor keeps its state. always_latch runs at time zero, so a VDDA that
+    // starts above the rising trip reads OK, and one that starts between the
+    // trips reads not-OK.
+    always_latch
+        if (vdda < vdda_fall_v * vref || $isunknown(vdda_ok))
+            vdda_ok = (vdda > vdda_rise_v * vref);
+        else if (vdda > vdda_rise_v * vref)
             vdda_ok = 1'b1;
 
     // -------------------------------------------------------------------------

@@ -174,3 +174,40 @@ def test_vref_ok_high_at_the_start_fails():
     wave = wave_of(vref=[(0, 0.95), (200, 0.95)], **{"xdut.xout.vref_ok": [(0, VDD), (200, VDD)]})
     with pytest.raises(MeasureError, match="VREF_OK high"):
         model.vref_ok_level(wave, VDD, 5e-6)
+
+
+# -----------------------------------------------------------------------------
+# VDDA monitor trips against VREF
+# -----------------------------------------------------------------------------
+MONITOR_BENCH = r"""`timescale 1ns/1ps
+module model_monitor;
+    real vdda = 3.3, vcore = 1.8, vref = %(vref)s, pad;
+    real level;
+    logic test = 1'b0, follow = 1'b0, force_trip = 1'b0;
+    logic [3:0] trim = 4'd8;
+""" + model.MODEL_INSTANCE + r"""
+    initial begin
+        #100;
+        for (level = 3.3; level > 2.0; level = level - 0.0005) begin vdda = level; #10; end
+        for (level = 2.0; level < 3.3; level = level + 0.0005) begin vdda = level; #10; end
+        $finish;
+    end
+
+    always @(dut.vdda_ok)
+        if ($realtime > 50.0)
+            $display("%%s_v = %%.4f", dut.vdda_ok ? "rise" : "fall", vdda);
+endmodule
+"""
+
+
+@pytest.mark.parametrize("vref", [1.0, 0.9])
+def test_monitor_trips_scale_with_vref(tmp_path, vref):
+    path = tmp_path / "hacbor_model.params"
+    params = unit_count_params(0.0, 2.0)
+    params.update(vdda_fall_v=2.80, vdda_rise_v=2.88)
+    model_params.write(path, params)
+    binary = model.compile_bench(tmp_path, "model_monitor",
+                                 MONITOR_BENCH % dict(vref=vref, params=path))
+    text = model.run_vvp(tmp_path, binary)
+    assert model_params.figure(text, "fall_v") == pytest.approx(2.80 * vref, abs=1e-3)
+    assert model_params.figure(text, "rise_v") == pytest.approx(2.88 * vref, abs=1e-3)

@@ -151,8 +151,9 @@ class Bench:
     # -------------------------------------------------------------------------
     # Core under test
     # -------------------------------------------------------------------------
-    def run(self, params, stop, step="10n", limit="100n"):
+    def run(self, params, stop, step="10n", limit="100n", method="trap"):
         self.alter({**code_bits(OFFSET_CODE), **params})
+        self.session.command(f"option method={method}")
         self.session.command(f"tran {step} {stop} 0 {limit}")
         return {name: self.session.vector(name) for name in SAVED}
 
@@ -209,11 +210,16 @@ class Bench:
         return blank_time(wave, self.vdd, BLANK_HOLD_US * 1e-6, BLANK_TEST_OFF_US * 1e-6)
 
     def ready_release(self):
+        """RST_N release after READY returns from the VDDA dip.
+
+        Trapezoidal steps ring on READY's return and can flip the forced
+        latch, so this run integrates by Gear at a 20 ns limit.
+        """
         stop = DIP_START_US + 2 * DIP_EDGE_US + DIP_HOLD_US + 10
         wave = self.run(dict(v_hi=1.8, v_lo=1.8, t_vdda=f"{DIP_START_US}u",
                              vdda_fall=f"{DIP_EDGE_US}u", vdda_end=DIP_LOW_V,
                              vdda_hold=f"{DIP_HOLD_US}u"),
-                        f"{stop}u")
+                        f"{stop}u", step="2n", limit="20n", method="gear")
         return release_after_ready(wave, self.vdd, DIP_START_US * 1e-6)
 
 

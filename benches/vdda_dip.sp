@@ -8,6 +8,11 @@
 .param v_top={vdd} t_fall=1u v_low=2.4 t_low=20u v_end={vdd}
 .param t_dip=60u
 
+* Trapezoidal steps ring on READY's return from the dip, and at ss, -40 C
+* and 3.6 V the ringing flipped the forced latch and released RST_N with
+* READY. Gear integration does not ring there.
+.option method=gear
+
 * -----------------------------------------------------------------------------
 * stimulus
 * -----------------------------------------------------------------------------

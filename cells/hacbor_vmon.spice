@@ -7,7 +7,7 @@
 * -----------------------------------------------------------------------------
 * VDDA string
 * -----------------------------------------------------------------------------
-* 56 units of about 57 kohm, 1.0 uA at 3.3 V. The tap sits 20 units above
+* 56 units of about 63 kohm, 0.94 uA at 3.3 V. The tap sits 20 units above
 * VSSA, so the falling trip is 2.80 VREF. xr1 is the hysteresis unit, shorted
 * while VDDA_OK is low, which moves the rising trip to 55/19 VREF.
 xr1   s1    vssa  vssa sky130_fd_pr__res_high_po w=0.35 l=62
@@ -67,7 +67,7 @@ xr54  t54   t53   vssa sky130_fd_pr__res_high_po w=0.35 l=62
 xr55  t55   t54   vssa sky130_fd_pr__res_high_po w=0.35 l=62
 xr56  vdda  t55   vssa sky130_fd_pr__res_high_po w=0.35 l=62
 
-* hysteresis switch, about 1.5 kohm on against a 57 kohm unit
+* hysteresis switch, about 1.5 kohm on against a 63 kohm unit
 xhys_sw s1 short vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * -----------------------------------------------------------------------------

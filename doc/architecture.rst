@@ -160,7 +160,7 @@ VBP        bias     PMOS gate of the bias unit
 VDDA_OK    VDDA     high while VDDA is above the trip
 =========  =======  ==============================================
 
-A string of 56 res_high_po units (w=0.35 l=62, about 57 kOhm each) divides
+A string of 56 res_high_po units (w=0.35 l=62, about 63 kOhm each at tt) divides
 VDDA, with the tap 20 units above VSSA. It draws 0.94 uA at 3.3 V and tt.
 The comparator trips when the tap crosses VREF, which puts the falling trip
 at 56/20 VREF = 2.80 V. While VDDA_OK is low an nfet shorts the bottom unit,

@@ -494,6 +494,19 @@ falling trip from its output. A ``meas`` prints its result and the bench
 echoes it again, so the first run stopped on ``fall_v`` printed twice. The
 model bench takes the meas line and fails unless the echoed copy agrees.
 
+6.6 Latch flipped by ringing on READY's return
+----------------------------------------------
+``make crossings`` ran ``vdda_dip`` at ss_cold_hi (ss, -40 C, 3.6 V) and
+read RST_N released 9 ns after READY returned from the dip, with no
+blanking. The saved waveforms showed READY and READY_N alternating in sign
+from step to step as READY returned, and the forced latch flipped on that
+ringing. The same deck integrated by Gear kept the latch tripped (q at
+least 2.4 V). Both runs were scratch copies of the dip at 1.8 V
+(``build/review/rv_dip.sp`` in a configuration that includes the crossings
+one, not kept). ``vdda_dip`` now integrates by Gear, and the model bench
+reads the transistors' release after the VDDA dip by Gear at a 20 ns step
+limit.
+
 7 Crossed corners
 =================
 

@@ -480,12 +480,18 @@ testbench at 50 ns reads 0.015 V. Both runs were copies of the deck that
 With the VDDA monitor, READY falls while VCORE is up, and ``vdda_dip`` read
 ``dip_18_tm_max_v`` as 0.347 V at ss_cold, against 0.3 V. One time point
 caught READY at 0.071 V, below a tenth of VDDA, while TM_RST_N was still
-falling at 0.358 V. The testbench now leaves out the first 50 ns after each
-READY edge (READY at half of VDDA), and the row ``dip_tm_delay`` bounds
-TM_RST_N's fall after READY's by the same 50 ns. It reads 0.30 ns at tt and
-0.36 ns at ss_cold, because the shifter switches before READY has reached
-half of VDDA, and ``dip_18_tm_max_v`` then reads 0.005 and 0.009 V
-(``signoff sim signoff/hacbor.toml vdda_dip`` at commit b545eaf).
+falling at 0.358 V. The testbench now leaves out 50 ns on either side of
+each READY edge (READY at half of VDDA), counts READY as low below nine
+tenths of VDDA so that a READY hanging between the rails is read too, and
+the row ``dip_tm_delay`` bounds TM_RST_N's fall after READY's by the same
+50 ns. A second row, ``dip_tm_hold``, reads TM_RST_N from READY's return
+until RST_N is released, while the forced latch must hold it low. At commit
+45f7d19 (``signoff sim signoff/hacbor.toml vdda_dip`` at tt, ss_cold and
+ff_hot) the delay reads 1.57, 1.84 and 1.41 ns, ``dip_18_tm_max_v`` 0.005,
+0.009 and 0.001 V and ``dip_18_tm_hold_max_v`` below 0.1 uV. The planted
+fault out_tm_rst_without_latch, in which TM_RST_N follows READY alone,
+read 1.80 V on ``dip_tm_hold`` at tt and met every other row of the bench,
+on a patched copy of the tree of commit ba6f17d (before Gear, 6.6).
 
 6.5 Figure printed twice
 ------------------------

@@ -78,7 +78,7 @@ model-sweep:
 CROSSINGS := crossings/hacbor_crossings.toml
 CORNERS   := tt ss_cold ff_hot ss_cold_hi ff_hot_lo ss_cold_rlo ff_hot_rhi
 BLOCK_BENCHES := startup follower resp hyst_switch divider_steps review_vref_ok \
-                 supply_step vdda_dip tsw_ron vmon_trip
+                 supply_step vdda_dip vdda_decay tsw_ron vmon_trip
 margins:
 	@for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CROSSINGS) margins --corner $$corner --schematic \

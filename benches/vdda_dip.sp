@@ -1,4 +1,4 @@
-* vdda_dip : VDDA dip to 2.4 V and slow decay with the core rail up
+* vdda_dip : VDDA dip to 2.4 V with the core rail up and low
 
 .include cells/hacbor_core.spice
 .include benches/hacbor_fixture.spice
@@ -123,81 +123,6 @@ if mean(low) = 0
 end
 echo "dip_155_rst_max_v = $&rst_max"
 echo "dip_155_tm_max_v = $&tm_max"
-
-* -----------------------------------------------------------------------------
-* decay, core rail at 1.55 V
-* -----------------------------------------------------------------------------
-alterparam v_top = 3.3
-alterparam t_fall = 1m
-alterparam v_low = 0
-alterparam t_low = 10u
-alterparam v_end = 0
-reset
-tran 10n 1100u 0 50n
-meas tran rst_max max v(rst_n) from=10u to=1100u
-let ready_gap = v(xdut.xout.ready) - v(vdda) / 2
-let ready_fall = -1
-let ready_rise = -1
-meas tran ready_fall when ready_gap=0 fall=1 from=55u
-let ready_from = max(ready_fall, 55u)
-meas tran ready_rise when ready_gap=0 rise=1 from=$&ready_from
-let edge_fall = (time gt ready_fall - tm_window) & (time lt ready_fall + tm_window)
-let edge_rise = (time gt ready_rise - tm_window) & (time lt ready_rise + tm_window)
-let edge = edge_fall | edge_rise
-let low = ((v(xdut.xout.ready) lt 0.9 * v(vdda)) | (v(vdda) lt 1.0)) & (edge eq 0)
-let tm_low = v(tm_rst_n) * low - 10 * (1 - low)
-let tm_max = vecmax(tm_low)
-if mean(low) = 0
-  echo "error: READY never low in the decay at 1.55 V"
-  set failed = 1
-end
-echo "decay_155_rst_max_v = $&rst_max"
-echo "decay_155_tm_max_v = $&tm_max"
-
-* -----------------------------------------------------------------------------
-* decay, core rail at 1.8 V
-* -----------------------------------------------------------------------------
-* The VDDA level at assertion is where RST_N falls below half of VDDA. Its
-* sentinel of -1 V stays if the crossing is not found.
-alterparam v_core = 1.8
-reset
-tran 10n 1100u 0 50n
-meas tran rst_before min v(rst_n) from=50u to=60u
-let gap = v(rst_n) - v(vdda) / 2
-let assert_vdda = -1
-meas tran assert_vdda find v(vdda) when gap=0 fall=1 from=60u to=1040u
-if assert_vdda < 0
-  echo "error: RST_N not asserted in the decay at 1.8 V"
-  set failed = 1
-end
-let ready_gap = v(xdut.xout.ready) - v(vdda) / 2
-let ready_fall = -1
-let ready_rise = -1
-meas tran ready_fall when ready_gap=0 fall=1 from=55u
-let ready_from = max(ready_fall, 55u)
-meas tran ready_rise when ready_gap=0 rise=1 from=$&ready_from
-let edge_fall = (time gt ready_fall - tm_window) & (time lt ready_fall + tm_window)
-let edge_rise = (time gt ready_rise - tm_window) & (time lt ready_rise + tm_window)
-let edge = edge_fall | edge_rise
-let low = ((v(xdut.xout.ready) lt 0.9 * v(vdda)) | (v(vdda) lt 1.0)) & (edge eq 0)
-let tm_low = v(tm_rst_n) * low - 10 * (1 - low)
-let tm_max = vecmax(tm_low)
-if mean(low) = 0
-  echo "error: READY never low in the decay at 1.8 V"
-  set failed = 1
-end
-let tm_fall = -1
-let tm_from = max(ready_fall - 1u, 55u)
-meas tran tm_fall when v(tm_rst_n)=0.9 fall=1 from=$&tm_from
-if (ready_fall < 0) | (tm_fall < 0)
-  echo "error: READY or TM_RST_N did not fall in the decay at 1.8 V"
-  set failed = 1
-end
-let tm_delay = (tm_fall - ready_fall) * 1e9
-echo "decay_18_rst_before_min_v = $&rst_before"
-echo "decay_18_assert_vdda_v = $&assert_vdda"
-echo "decay_18_tm_max_v = $&tm_max"
-echo "decay_18_tm_delay_ns = $&tm_delay"
 
 if $failed = 1
   echo "error: a measure did not find its event"

@@ -518,11 +518,15 @@ limit.
 
 ``make crossings`` runs each block's shortest bench once at the three locked
 corners and at the four crossings that the ranges allow, with every block as
-its schematic (``crossings/hacbor_crossings.toml``). It ran at commit de07175
-in 15.8 CPU minutes, and ``make margins`` supplies the margins row from the
-same commit. The corners are ss_cold_hi (ss, -40 C, 3.6 V), ff_hot_lo
-(ff, 125 C, 3.0 V), ss_cold_rlo (ss, -40 C, 3.0 V, res and cap low) and
-ff_hot_rhi (ff, 125 C, 3.6 V, res and cap high). The results are given below.
+its schematic (``crossings/hacbor_crossings.toml``). The run below was made
+with the commands of ``make crossings``, four at a time: at commit b545eaf
+for the benches unchanged since, at ba6f17d for tsw_ron and at 45f7d19 for
+vdda_dip, whose two decays now form ``vdda_decay``. The margins row is that of ``make margins`` at commit de07175,
+since the bias, the amplifier and the blanking source are unchanged since.
+The corners are ss_cold_hi (ss, -40 C, 3.6 V), ff_hot_lo (ff, 125 C,
+3.0 V), ss_cold_rlo (ss, -40 C, 3.0 V, res and cap low) and ff_hot_rhi
+(ff, 125 C, 3.6 V, res and cap high). The results are given below, the
+monitor's trips on the nominal sample.
 
 .. list-table::
    :header-rows: 1
@@ -537,19 +541,19 @@ ff_hot_rhi (ff, 125 C, 3.6 V, res and cap high). The results are given below.
      - ss_cold_rlo
      - ff_hot_rhi
    * - settle_us (startup), at most 20
-     - 12.15
-     - 13.99
-     - 10.51
-     - 14.05
+     - 12.20
+     - 14.07
+     - 10.55
+     - 14.12
      - 8.67
-     - 11.55
-     - 12.87
+     - 11.61
+     - 12.93
    * - pm_deg (follower), at least 55
      - 82.3
      - 87.6
      - 77.4
      - 87.2
-     - 78.6
+     - 78.5
      - 80.4
      - 84.5
    * - delay_us (resp), at most 1.5
@@ -559,7 +563,7 @@ ff_hot_rhi (ff, 125 C, 3.6 V, res and cap high). The results are given below.
      - 0.343
      - 0.223
      - 0.220
-     - 0.345
+     - 0.365
    * - hyst_mv (hyst_switch), 20 to 45
      - 31.6
      - 31.7
@@ -579,8 +583,8 @@ ff_hot_rhi (ff, 125 C, 3.6 V, res and cap high). The results are given below.
    * - vref_release_v (review_vref_ok), 0.80 to 0.95
      - 0.901
      - 0.903
-     - 0.904
-     - 0.907
+     - 0.905
+     - 0.901
      - 0.902
      - 0.906
      - 0.896
@@ -592,7 +596,7 @@ ff_hot_rhi (ff, 125 C, 3.6 V, res and cap high). The results are given below.
      - 0.21, 0.31
      - 0.20, 0.33
      - 0.11, 0.22
-   * - worst VDS - VDSAT (margins), at least 100 mV
+   * - worst VDS - VDSAT (margins), at least 100 mV, commit de07175
      - 183
      - 120
      - 296
@@ -600,31 +604,103 @@ ff_hot_rhi (ff, 125 C, 3.6 V, res and cap high). The results are given below.
      - 131
      - 145
      - 241
-   * - highest TM_RST_N while READY is low, VDDA decay, VCORE 1.8 V (vdda_dip), at most 0.3 V
-     - 0.015
-     - 0.013
-     - 0.017
-     - 0.013
-     - 0.017
-     - 0.013
-     - 1.80
-   * - highest RST_N, dip and decay, VCORE 1.55 V (vdda_dip), at most 0.3 V
-     - 5e-6
-     - 3e-6
-     - 1.3e-3
-     - 5e-6
-     - 1.3e-3
-     - 3e-6
-     - 1.3e-3
+   * - TG3 on-resistance over 0.8 to 1.3 V (tsw_ron), at most 1000 ohm
+     - 402
+     - 500
+     - 414
+     - 274
+     - 623
+     - 500
+     - 414
+   * - VDDA falling trip (vmon_trip), 2.70 to 2.90 V
+     - 2.7971
+     - 2.7969
+     - 2.7974
+     - 2.7969
+     - 2.7974
+     - 2.7977
+     - 2.7965
+   * - VDDA rising trip (vmon_trip), at most 2.95 V
+     - 2.8954
+     - 2.8960
+     - 2.8943
+     - 2.8960
+     - 2.8943
+     - 2.8949
+     - 2.8957
+   * - monitor hysteresis (vmon_trip), 30 to 150 mV
+     - 98.3
+     - 99.1
+     - 96.9
+     - 99.1
+     - 96.9
+     - 97.2
+     - 99.3
+   * - monitor current, and without the string (vmon_trip), at most 3 and 1.5 uA
+     - 1.35, 0.41
+     - 1.11, 0.31
+     - 1.69, 0.60
+     - 1.28, 0.32
+     - 1.50, 0.58
+     - 1.52, 0.45
+     - 1.21, 0.39
+   * - highest TM_RST_N while READY is low, VDDA decay, VCORE 1.8 V (vdda_decay), at most 0.3 V
+     - 0.0050
+     - 0.0076
+     - 0.0018
+     - 0.0076
+     - 0.0018
+     - 0.0013
+     - 0.0087
+   * - VDDA at assertion, decay, VCORE 1.8 V (vdda_decay)
+     - 2.786
+     - 2.785
+     - 2.788
+     - 2.785
+     - 2.788
+     - 2.788
+     - 2.783
+   * - highest RST_N, dip and decay, VCORE 1.55 V (vdda_dip, vdda_decay), at most 0.3 V
+     - 5.0e-06
+     - 2.8e-06
+     - 1.3e-03
+     - 5.6e-06
+     - 1.3e-03
+     - 3.9e-06
+     - 1.3e-03
+   * - TM_RST_N delay after READY falls (vdda_dip), at most 50 ns
+     - 1.57
+     - 1.75
+     - 1.42
+     - 1.81
+     - 1.42
+     - 1.75
+     - 1.23
+   * - highest TM_RST_N from READY's return to release (vdda_dip), at most 0.3 V
+     - 2e-08
+     - 2e-08
+     - 4e-08
+     - 2e-08
+     - 3e-08
+     - 2e-08
+     - 3e-08
+   * - release after READY returns (vdda_dip), us
+     - 2.72
+     - 4.62
+     - 1.50
+     - 5.07
+     - 1.34
+     - 2.18
+     - 3.23
 
-Every figure holds except one. At ff_hot_rhi the VDDA decay with VCORE at
-1.8 V reads TM_RST_N at 1.80 V in the window that the testbench counts as
-READY low. The testbench counts READY as low at any level once VDDA is below
-1.0 V, but at ff and 125 C the bias and VREF_OK keep READY high down to a VDDA
-of about 0.99 V, where RST_N is asserted. The case is listed in pending.
-The margins row of ``make margins`` at the two corners added by the review of
-the Sooch stack reads -13 mV at ss_hot_rlo and 110 mV at sf_cold_rhi
-(design review S1 and S2).
+Every figure holds. The case of the earlier run at ff_hot_rhi, where READY
+held high down to a VDDA of about 0.99 V and the decay with VCORE at 1.8 V
+read TM_RST_N at 1.80 V while the testbench counted READY low, is closed by
+the VDDA monitor: READY now falls at a VDDA of 2.783 V there, and TM_RST_N
+reads 0.009 V. The margins row of ``make margins`` at the two corners added
+by the review of the Sooch stack reads -13 mV at ss_hot_rlo and 110 mV at
+sf_cold_rhi (design review S1 and S2), and the monitor leaves the
+amplifier's tail as it was, so the first stays listed.
 
 8 Controller and flow
 =====================

@@ -422,3 +422,160 @@ faults), and ``make model-sweep`` after it.
        comes with the monitor.
      - Row ``model_release_delay``: model minus transistors 0.033,
        0.078 and 0.039 us.
+
+7 Review of the VDDA monitor and the drawn divider and switches
+===============================================================
+
+The plan's section 11 as changed by the VDDA monitor as designed, with its
+benches, the model's treatment of it and the drawn divider and test
+switches, was reviewed by a reading of the specification and of that
+section alone. The review rebuilt the monitor in ngspice from the sizes that
+the section gives, with an ideal 1 uA bias, and ran it on the kit's devices.
+Each finding was then run on the circuit itself. G1 and G2 of the plan
+review of its growth close here. Unless the last column names another run,
+the figures are rows of the whole ``signoff run signoff/hacbor.toml`` at
+commit 0166b24, which ended in SIGNOFF PASS (87 of 87 rows, 5 of 5 faults).
+The runs named ``rv_`` were scratch decks in build/review/ in a
+configuration that includes ``signoff/hacbor.toml`` or the crossings one,
+and were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 9 25 36
+
+   * - Item
+     - Failing case
+     - Severity
+     - Status and fix
+     - Test or run, and result
+   * - G1
+     - A 1.6 MOhm string with a VREF_OK-style comparator would draw about
+       3.2 uA at ff, 125 C and 3.6 V, over the 3 uA target.
+     - serious
+     - Fixed by design. The string is 56 units of about 63 kOhm (3.5 MOhm
+       at tt), and the comparator's tail, load and sensor source are long
+       copies of the bias unit.
+     - Rows ``vmon_current`` 1.35, 1.11 and 1.69 uA and
+       ``vmon_sensor_current`` 0.41, 0.31 and 0.60 uA (tt, ss_cold,
+       ff_hot). The crossings run of the design notes, section 7, reaches
+       1.52 and 0.60 uA at most.
+   * - G2
+     - Once READY falls at 2.8 V with VCORE up, points on its falling edge
+       fall inside the READY-low mask while TM_RST_N still follows, and
+       ``dip_tm_core_up`` reads 0.347 V at ss_cold.
+     - serious
+     - Fixed. ``vdda_dip`` leaves out 50 ns on either side of each READY
+       edge, and the row ``dip_tm_delay`` bounds TM_RST_N's delay after
+       READY falls by the same 50 ns.
+     - ``dip_tm_delay`` 1.57, 1.84 and 1.41 ns; ``dip_tm_core_up`` 0.005,
+       0.009 and 0.001 V, now at every corner.
+   * - V1
+     - The default-low state rests on the bias: with VBP dead for a
+       millisecond or more at ff_hot, leakage pulls the comparator and
+       sensor nodes to the OK side and VDDA_OK rises (reviewer's rebuild:
+       after 0.6 to 1.4 ms at ff_hot, 66 to 81 ms at tt).
+     - serious, suspected
+     - Not reproduced, no change. The bias starts below a VDDA of 1.1 V
+       and keeps running while VDDA rests below the trip, so the sensor is
+       fed. A stopped bias would also hold BIAS_OK, and with it READY, low.
+     - rv_dwell (monitor and drawn bias, VDDA held 3 ms at 1.1, 1.5 and
+       2.5 V) at tt and ff_hot: VDDA_OK at most 19 uV, VBP 1.0 to 1.23 V
+       below VDDA at the end, BIAS_OK high at 1.5 and 2.5 V, and VDDA_OK
+       and BIAS_OK never high together.
+   * - V2
+     - A 3.3 to 2.5 V step at ss_cold with capacitance from VBP to VSSA
+       leaves the VBP mirrors off through the step; the rebuild read 2.26
+       us with 3 pF.
+     - serious, suspected
+     - Not reproduced, no change. hacbor_bias filters VBP to VDDA, the
+       fix the review proposes.
+     - Row ``vmon_step`` on the whole core: 0.79, 1.01 and 0.61 us
+       (limit 2). rv_step, a step to 2.75 V at ss_cold: 1.47 us.
+   * - V3
+     - The trips are 2.80 and 2.895 times VREF. With VDDA held at 2.6 V
+       and VREF rising late, VDDA_OK is high while VREF lies below
+       2.6/2.80 = 0.929 V, and VREF_OK releases near 0.90 V.
+     - degrades
+     - Open for the case outside the datasheet's conditions, listed in
+       signoff/pending as vmon_vref_late_low_vdda. A VREF_OK trip above
+       0.93 V would leave its 0.80 to 0.95 V window. The model's trips
+       now scale with VREF.
+     - rv_vref_late at tt (VDDA 2.6 V, VREF 0 to 1.0 V in 1 ms from
+       30 us): with VCORE at 1.19 V, as the datasheet allows, RST_N stays
+       at 0.07 uV; with VCORE at 1.8 V READY rises and RST_N reaches
+       2.71 V. Unit test test_monitor_trips_scale_with_vref: the model's
+       trips read 2.80 and 2.88 V at a VREF of 1.0 V and 2.52 and 2.592 V
+       at 0.9 V.
+   * - V4
+     - READY is now high from the rising trip (2.905 V at most) up, and
+       no row runs the amplifier, the bias and the latch below 3.0 V.
+     - degrades, suspected
+     - Not reproduced, no change. The VDDA range of the specification
+       starts at 3.0 V.
+     - ``signoff sim signoff/hacbor.toml thr`` and ``resp`` at ss_cold
+       with VDDA at 2.92 V: falling threshold 1.621 V and response
+       0.385 us (limits 1.575 to 1.665 V and 1.5 us).
+   * - V5
+     - The dip bench reads TM_RST_N only while READY is below a tenth of
+       VDDA, so a TM_RST_N gate that takes READY alone, or a READY
+       hanging between the rails, passes.
+     - degrades
+     - Fixed. READY counts as low below nine tenths of VDDA, with the
+       50 ns windows of G2, and a new row ``dip_tm_hold`` reads TM_RST_N
+       from READY's return until RST_N is released. Every ``vdda_dip``
+       row now runs at every corner.
+     - ``dip_tm_hold`` below 0.04 uV at every corner. The planted fault
+       out_tm_rst_without_latch (TM_RST_N gate without the latch) reads
+       1.80 V on ``dip_tm_hold`` at every corner.
+   * - V6
+     - The model's trips were fixed volts from a ramp, with no delay, so
+       a short dip asserts RST_N in the model only, and a low VREF moves
+       the transistors' trips but not the model's.
+     - degrades
+     - Partly fixed. The model's trips scale with VREF. The monitor's
+       delay (0.6 to 1.0 us on a step) is not modelled, so a dip shorter
+       than it asserts RST_N in the model only, which errs towards reset.
+       The 0.5 mV/us ramp adds a few mV of lag to each trip, which widens
+       the measured hysteresis (95.6 to 100.4 mV against 94.7 mV from the
+       unit counts).
+     - Row ``model_release_delay`` after a VDDA dip to 2.5 V: 0.17, 0.23
+       and 0.11 us (limit 0.3), design notes 11.4.
+   * - V7
+     - The monitor's pair couples VDDA ripple onto the shared VREF (the
+       rebuild read 1 to 2.7 mV pp on VREF at 1 MHz).
+     - degrades, suspected
+     - Not significant, no change.
+     - Row ``ripple_vdda`` (300 mV pp at 1 MHz on VDDA, threshold shift)
+       0.103 mV at tt against -0.008 mV before the monitor (limit 5).
+   * - V8
+     - The plan gave about 57 kOhm a unit and 0.94 uA at tt; the review
+       read the kit at 69.6 kOhm, and asked that the 3 uA row count the
+       monitor's own current.
+     - minor
+     - Fixed in the text. The string draws 0.94 uA at 3.3 V and tt
+       (about 63 kOhm a unit) in the circuit. ``vmon_current`` reads the
+       monitor's own VDDA pin, without the bias.
+     - ``vmon_trip.istring_ua`` 0.941, 0.799 and 1.097 uA (tt, ss_cold at
+       3.0 V, ff_hot at 3.6 V), crossings run.
+   * - V9
+     - Cf drawn as four 15.5 um MIM units against a schematic of one
+       31 um device would fail LVS or change its value.
+     - minor
+     - Already done. The schematic holds the same four units, and the
+       value rises 1.2 % (1969 fF against 1946 fF).
+     - ``signoff run signoff/hacbor_divider.toml`` passes LVS; row
+       ``ripple_core`` 0 assertions at every corner on the drawn divider.
+   * - V10
+     - The TG3 row covered 0.8 to 1.2 V, but the follower can drive
+       1.235 V at ff_hot with VCORE at 2.0 V.
+     - minor
+     - Fixed. The row covers 0.8 to 1.3 V.
+     - ``tsw_ron`` 407 to 502 Ohm over the corners (drawn), 623 Ohm at
+       ff_hot_lo on the schematic (limit 1000).
+   * - V11
+     - The CPU time of the new benches was not estimated.
+     - degrades
+     - Measured. The decays moved into a bench of their own
+       (``vdda_decay``), so that the planted TM_RST_N fault reruns only
+       the dips.
+     - README, section 4, from the whole run and the clean-clone CI run.

@@ -521,12 +521,12 @@ corners and at the four crossings that the ranges allow, with every block as
 its schematic (``crossings/hacbor_crossings.toml``). The run below was made
 with the commands of ``make crossings``, four at a time: at commit b545eaf
 for the benches unchanged since, at ba6f17d for tsw_ron and at 45f7d19 for
-vdda_dip, whose two decays now form ``vdda_decay``. The margins row is that of ``make margins`` at commit de07175,
-since the bias, the amplifier and the blanking source are unchanged since.
-The corners are ss_cold_hi (ss, -40 C, 3.6 V), ff_hot_lo (ff, 125 C,
-3.0 V), ss_cold_rlo (ss, -40 C, 3.0 V, res and cap low) and ff_hot_rhi
-(ff, 125 C, 3.6 V, res and cap high). The results are given below, the
-monitor's trips on the nominal sample.
+vdda_dip, whose two decays now form ``vdda_decay``. The margins row is that
+of ``make margins`` at commit de07175, since the bias, the amplifier and the
+blanking source are unchanged since. The corners are ss_cold_hi (ss, -40 C,
+3.6 V), ff_hot_lo (ff, 125 C, 3.0 V), ss_cold_rlo (ss, -40 C, 3.0 V, res and
+cap low) and ff_hot_rhi (ff, 125 C, 3.6 V, res and cap high). The results
+are given below, the monitor's trips on the nominal sample.
 
 .. list-table::
    :header-rows: 1

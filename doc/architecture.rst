@@ -160,16 +160,17 @@ VBP        bias     PMOS gate of the bias unit
 VDDA_OK    VDDA     high while VDDA is above the trip
 =========  =======  ==============================================
 
-A string of 56 res_high_po units (w=0.35 l=62, about 63 kOhm each at tt) divides
-VDDA, with the tap 20 units above VSSA. It draws 0.94 uA at 3.3 V and tt.
-The comparator trips when the tap crosses VREF, which puts the falling trip
-at 56/20 VREF = 2.80 V. While VDDA_OK is low an nfet shorts the bottom unit,
-so the rising trip is 55/19 VREF = 2.895 V, and the hysteresis is about
-95 mV less the share of the switch resistance. Every ratio is a count of
-units, so the trips follow VREF alone. On a 0.5 mV/us VDDA ramp over 16
-mismatch samples at each corner of the lock, the falling trip spans 2.781
-to 2.806 V, the rising trip 2.880 to 2.905 V and the hysteresis 95.6 to
-100.4 mV.
+A string of 56 res_high_po units (w=0.35 l=62, about 63 kOhm each at tt)
+divides VDDA, with the tap 20 units above VSSA. It draws 0.94 uA at 3.3 V
+and tt. The comparator trips when the tap crosses VREF, which puts the
+falling trip at 56/20 VREF = 2.80 V. While VDDA_OK is low an nfet shorts the
+bottom unit, so the rising trip is 55/19 VREF = 2.895 V, and the hysteresis
+is about 95 mV less the share of the switch resistance. Every ratio is a
+count of units, so the trips follow VREF alone, and a VREF below 1.000 V
+lowers both in proportion. On a 0.5 mV/us VDDA ramp over 16 mismatch samples
+at each corner of the lock, the falling trip spans 2.781 to 2.806 V, the
+rising trip 2.880 to 2.905 V and the hysteresis 95.6 to 100.4 mV, of which a
+few mV is the ramp's lag on each trip.
 
 The comparator is built like the VREF_OK comparator. A PMOS pair of W=16 L=8
 in its own n-well on the tail is fed from VBP by a W=1 L=8 tail, and an NMOS
@@ -179,17 +180,21 @@ the 1.0 V input, which leaves the tail about 0.4 V at VDDA = 2.70 V, ss and
 VDDA. Without the string the monitor draws 0.41 uA at tt and 0.60 uA at ff,
 125 C and 3.6 V, where the string adds 1.10 uA.
 
-VDDA_OK is NOR(second, idle), where the second-stage output is high while the
-tap is below VREF. The node idle is pulled up by a source of about a fifth of
-the tail current and pulled down by a double copy of the mirror diode
-current, which is at least half the tail current in either decision. When the
-tail or the pair carries no current (the bias is off, or VDDA is too low for
-the pair), idle rises and VDDA_OK falls, whatever charge the first stage
-holds. As VDDA falls, the VREF half of the pair loses its current first
-because VREF lies above the tap, so the comparator reads not OK before the
-sensor takes over. Capacitors of about 35 fF from second and idle to VDDA
-start both nodes at VDDA at power-up, while VBP still sits at VDDA and no
-device pulls them.
+VDDA_OK is NOR(second, idle), where the second-stage output is high while
+the tap is below VREF. The node idle is pulled up by a source of about a
+fifth of the tail current and pulled down by a double copy of the mirror
+diode current, which is at least half the tail current in either decision.
+When the bias runs but the pair carries no current (VDDA too low for the
+pair), idle rises and VDDA_OK falls, whatever charge the first stage holds.
+As VDDA falls, the VREF half of the pair loses its current first because
+VREF lies above the tap, so the comparator reads not OK before the sensor
+takes over. The bias starts below a VDDA of 1.1 V and keeps running below
+the trip. While it has not started, no device pulls second or idle, and
+capacitors of about 35 fF from each to VDDA start both nodes at VDDA, while
+BIAS_OK holds READY low. A drop of VDDA from 3.3 V straight to 1.0 V in 100
+ns at ss and -40 C leaves VDDA_OK where it was, because no thick-oxide
+device conducts there, so the drop row takes VDDA to 1.5 V, and the slow
+decays reach 1.0 V with VDDA_OK low at every corner.
 
 7 Changes from the plan
 =======================
@@ -222,6 +227,9 @@ The built circuit departs from the HACBOR architecture document as follows.
 - The model trips when the tap plus the offset lies below VREF, and the
   follower reads the tap plus the same offset, so one measured offset serves
   both.
+- The tap filter Cf is four MIM units of 15.5 x 15.5 um in the schematic
+  and the layout, because the kit's generator draws at most 30 x 30 um a
+  unit. The four units hold 1.2 % more than one 31 um plate.
 - The controller arms only when at least sixteen key bits have arrived since
   the last TM_RST_N reset, arm or exit and the window holds 5A69h, so the
   window cleared by a reset cannot supply the key's leading 0.

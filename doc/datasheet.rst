@@ -13,7 +13,8 @@ external 1.000 V reference VREF in a two-stage amplifier. A production
 tester trims the threshold in 16 steps of about 6.9 mV through a test mode
 entered by a key on two pins, in which the same amplifier drives the divider
 tap onto PAD as a unity follower. RST_N and the test-mode controller's reset
-stay asserted while VDDA, the bias or VREF is not ready.
+stay asserted while VDDA is below the VDDA monitor's trip of about 2.80 V,
+and while the bias or VREF is not ready.
 
 2 Block diagram
 ===============
@@ -34,7 +35,8 @@ pins.
              |                           |        |            | READY     |      |
      VREF ---+-------------------[ hacbor_tsw ]---+--> PAD     +-----------+      |
              |                         FOLLOW         hacbor_bias (VBP, VBPC, VBN)|
-             |                                                                    |
+             +-------------------------------------- hacbor_vmon (VDDA_OK)        |
+                                                                                  |
      TM_CLK, TM_DAT, TRIM_PIN[3:0] --> [ hacbor_tmctl ] --> TEST, FOLLOW, FORCE, <-+
                                                             TRIM[3:0] (via hacbor_ls)
 
@@ -430,10 +432,10 @@ every reading by the hysteresis.
 ======
 
 The drawn blocks have the areas below, from their own sign-off runs at
-commit 2b8cfaa, whose layout scripts are unchanged since. The other blocks
-are not drawn, and their areas are estimates: the summed device area of each
-(gate and diffusion, resistor body with 4 um of heads, MIM plate) times 2.4
-to 3.4, the ratio of drawn to device area of hacbor_bias and hacbor_amp. The
+commit 8156879 (``signoff run signoff/CELL.toml``). The other blocks are not
+drawn, and their areas are estimates: the summed device area of each (gate
+and diffusion, resistor body with 4 um of heads, MIM plate) times 2.4 to
+3.4, the ratio of drawn to device area of hacbor_bias and hacbor_amp. The
 controller's area is the die of its routed run in the stock flow at commit
 06af55f, 2,024 um2 of cells on 3,416 um2 of core.
 
@@ -443,15 +445,17 @@ Block           Area (um2)        Wiring capacitance  Source
 hacbor_amp      5,115             504 fF              drawn
 hacbor_bias     8,329             376 fF              drawn
 hacbor_hyst     34                3.1 fF              drawn
-hacbor_divider  5,900 to 8,300                        estimate
-hacbor_tsw      60 to 90                              estimate
+hacbor_divider  5,444             389 fF              drawn, 148.3 x 36.7 um
+hacbor_tsw      170               26 fF               drawn, 10.5 x 16.2 um
+hacbor_vmon     4,300 to 6,100                        estimate
 hacbor_ls (3)   220 to 320                            estimate
 hacbor_out      28,000 to 39,000                      estimate
 hacbor_tmctl    6,400                                 routed die, 80 x 80 um
 ==============  ================  ==================  ============================
 
 About two thirds of the device area of hacbor_out is res_high_po
-(w=0.35, l=200 units) in the readiness loop and the VREF_OK level.
+(w=0.35, l=200 units) in the readiness loop and the VREF_OK level, and most
+of that of hacbor_vmon is its string of 56 units of w=0.35 l=62.
 
 10 Curves
 =========
@@ -489,3 +493,14 @@ The drawn blocks are shown below (``make plots``, scripts/render_layout.py).
 .. figure:: hacbor_hyst_layout.png
 
    hacbor_hyst, 34 um2.
+
+.. figure:: hacbor_divider_layout.png
+
+   hacbor_divider, 5,444 um2: the interleaved unit row with its end
+   dummies, the trim switches in their own well (left) and Cf as four MIM
+   units (right).
+
+.. figure:: hacbor_tsw_layout.png
+
+   hacbor_tsw, 170 um2: the NMOS halves of TG1, TG2 and TG3 in one tie ring
+   (bottom) and the PMOS halves in one n-well (top).

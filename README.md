@@ -8,7 +8,10 @@ by a two-stage amplifier used open loop. In test mode the same amplifier is
 closed as a unity follower that drives the divider tap onto a pad, so a
 production tester can choose the trim code from follower readings. The
 Miller capacitor and its nulling resistor, Rz = (CL + Cc)/(Cc gm2), are
-switched in only in follower mode, so the comparator stays fast.
+switched in only in follower mode, so the comparator stays fast. A VDDA
+monitor, a res_high_po string on VDDA compared with the same reference,
+holds RST_N low while VDDA is below about 2.80 V and releases it above
+about 2.89 V.
 
 ```
  VCORE ──┬──────────────────────────────────────────┐
@@ -20,6 +23,7 @@ switched in only in follower mode, so the comparator stays fast.
         VSSA   hacbor_amp ◄─ INN ◄────┼───────────────┴─TG2─┐
                (Cc, Rz on FOLLOW) CMP ┼─────────────────────┴─TG3── PAD
                hacbor_bias ─ BIAS_OK  │
+               hacbor_vmon ─ VDDA_OK  │
                      ▼                │
                hacbor_out ──── HYST ──┘ ── RST_N (VDDA), TM_RST_N (VCORE)
 ```
@@ -126,14 +130,14 @@ so it runs on a fresh clone.
 | Command | What it does |
 |---|---|
 | `make` | draws the blocks if needed, then the whole monitor at typical: the 1 ms and 10 us core-rail ramps, printing their figures |
-| `make layout` | draws hacbor_amp, hacbor_bias and hacbor_hyst into build/layout/ with Magic |
+| `make layout` | draws hacbor_amp, hacbor_bias, hacbor_hyst, hacbor_divider and hacbor_tsw into build/layout/ with Magic |
 | `make test` | unit tests, `make layout`, the controller image for d_cosim, then `signoff run` whole on every configuration in signoff/, then the pending list |
 | `make bench BENCH=testmode CORNER=ss_cold` | one bench at one corner; testmode runs hacbor_tmctl in d_cosim against the core |
 | `make model-sweep` | after a whole run: 10,000 dies drawn on the model, trimmed at 27 C, their error at -40, 27 and 125 C into build/model_sweep/ |
 | `make plots` | the datasheet curves in doc/ from the whole run and the sweep in build/, and the layout pictures from the drawn GDS |
 | `make review` | the design-review benches at typical |
 | `make margins` | VDS minus VDSAT of the bias mirrors, the tail and the blanking source at seven corners, on the schematic |
-| `make crossings` | each block's shortest bench at the locked corners and the four crossings |
+| `make crossings` | each block's shortest bench, the monitor's trip bench among them, at the locked corners and the four crossings |
 
 `python3 benches/logic.py` runs the controller's benches in Icarus around the
 SystemVerilog top `hacbor` (model/hacbor.sv), which joins hacbor_tmctl and
@@ -233,7 +237,7 @@ The project is laid out as below.
 | model/ | the real-number model hacbor_model, the top hacbor and the sweep bench |
 | tb/ | the controller's self-checking bench and reset test on the top, for Icarus, and the controller's wrapper for d_cosim |
 | flow/ | the controller's OpenROAD configuration and constraints |
-| layout/ | the Magic script that draws the three blocks, one part a block |
+| layout/ | the Magic script that draws the five blocks, one part a block |
 | crossings/ | the configuration of the margins and crossings runs, outside CI |
 | signoff/ | the configurations, the copies of the locked limits, and pending |
 | doc/ | the datasheet, the plan as built, the design review, the design notes, the curves and the layout pictures |

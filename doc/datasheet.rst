@@ -97,16 +97,18 @@ TM_CLK frequency                    10 MHz or less    section 7
 ============================
 
 The figures below come from the whole ``signoff run signoff/hacbor.toml``
-at commit 06af55f, unless the table names another run. Minimum and maximum
+at commit 13dd14a, unless the table names another run. Minimum and maximum
 are taken over the tt, ss_cold (ss, -40 C, VDDA 3.0 V, VCORE 1.7 V) and
 ff_hot (ff, 125 C, VDDA 3.6 V, VCORE 2.0 V) corners of transistors and
 passives, and over the mismatch samples where a row has them. Typical is tt
-at 27 C and 3.3 V. The View column gives what was simulated:
+at 27 C and 3.3 V, the mean of the samples where a row has them. The View
+column gives what was simulated:
 
-- E is ``hacbor_core`` with the amplifier, the bias and the hysteresis
-  switch extracted from their layout (Magic, capacitance only) and the other
-  blocks as schematic transistors with junction areas and estimated wire
-  loads.
+- E is ``hacbor_core`` with the amplifier, the bias, the hysteresis switch,
+  the divider and the test switches extracted from their layout (Magic,
+  capacitance only) and the other blocks (the level shifters, the output
+  stage and the VDDA monitor) as schematic transistors with junction areas
+  and estimated wire loads.
 - M is the real-number model ``hacbor_model`` in Icarus.
 - C is ``hacbor_tmctl`` in d_cosim (Icarus) against E in ngspice.
 
@@ -123,21 +125,21 @@ at 27 C and 3.3 V. The View column gives what was simulated:
      - View
    * - Falling threshold, code 1000b, 16 samples a corner
      - V
-     - 1.6094
-     - 1.6193
-     - 1.6315
+     - 1.6122
+     - 1.6210
+     - 1.6298
      - 1.575 to 1.665
      - E
    * - Falling threshold error after trim, -40, 27 and 125 C, 16 samples at tt
      - mV
-     - -3.88
-     - 0.04
-     - 3.49
+     - -2.51
+     - 0.49
+     - 3.32
      - -12 to 12
      - E
    * - Hysteresis (rising minus falling threshold)
      - mV
-     - 31.9
+     - 31.8
      - 32.2
      - 32.3
      - 20 to 45
@@ -145,15 +147,15 @@ at 27 C and 3.3 V. The View column gives what was simulated:
    * - Trim step at the rail, from the divider ratios at 1.62 V
      - mV
      - 6.80
-     - 6.82 to 6.94
+     - 6.82 to 6.93
      - 6.97
      - 6.5 to 7.5
      - E
    * - Reset assertion, 1.70 to 1.55 V step with a 10 ns edge
      - us
-     - 0.243
-     - 0.303
-     - 0.363
+     - 0.266
+     - 0.325
+     - 0.385
      - 1.5 max
      - E
    * - Assertions at 1.68 V with 150 mV pp at 100 MHz on VCORE
@@ -166,22 +168,22 @@ at 27 C and 3.3 V. The View column gives what was simulated:
    * - Threshold shift, 300 mV pp at 1 MHz on VDDA, tt only
      - mV
      -
-     - -0.008
+     - 0.103
      -
      - -5 to 5
      - E
    * - Release time, 0 to 1.8 V ramp in 10 us, from the ramp's start
      - us
-     - 9.54
-     - 9.62
-     - 9.70
+     - 9.55
+     - 9.63
+     - 9.72
      - 11 max
      - E
    * - VCORE at release, 10 us ramp
      - V
-     - 1.716
-     - 1.732
-     - 1.746
+     - 1.718
+     - 1.734
+     - 1.749
      - 1.595 min
      - E
    * - VCORE at release, 0 to 1.8 V ramp in 1 ms, tt only
@@ -194,15 +196,15 @@ at 27 C and 3.3 V. The View column gives what was simulated:
    * - Highest RST_N while VCORE is below 1.5 V, 10 us and 1 ms ramps
      - V
      -
+     - 0.005
      - 0.006
-     - 0.007
      - 0.3 max
      - E
    * - Bias settling after a 10 us VDDA ramp
      - us
      - 11.3
      - 13.0
-     - 14.8
+     - 14.9
      - 20 max
      - E
    * - Readiness-loop settling after the end of a 10 us VDDA ramp
@@ -237,13 +239,76 @@ at 27 C and 3.3 V. The View column gives what was simulated:
      - V
      - 0.899
      - 0.901
-     - 0.904
+     - 0.905
      - 0.80 to 0.95
+     - E
+   * - VDDA falling trip of the monitor, 0.5 mV/us, 16 samples a corner
+     - V
+     - 2.781
+     - 2.797
+     - 2.806
+     - 2.70 to 2.90
+     - E
+   * - VDDA rising trip of the monitor, 0.5 mV/us, 16 samples a corner
+     - V
+     - 2.880
+     - 2.895
+     - 2.906
+     - 2.95 max
+     - E
+   * - VDDA monitor hysteresis, 16 samples a corner
+     - mV
+     - 95.6
+     - 98.1
+     - 100.4
+     - 30 to 150
+     - E
+   * - VDDA monitor current, VDDA at the corner supply
+     - uA
+     - 1.11
+     - 1.35
+     - 1.69
+     - 3 max
+     - E
+   * - VDDA monitor current without its string
+     - uA
+     - 0.31
+     - 0.41
+     - 0.60
+     - 1.5 max
+     - E
+   * - Highest RST_N, VDDA falling at 3.3 V/ms from the trip to 1.0 V, VCORE 1.8 V
+     - V
+     -
+     - 0.000002
+     - 0.000004
+     - 0.3 max
+     - E
+   * - Reset assertion, VDDA step from 3.3 to 2.5 V in 10 ns
+     - us
+     - 0.612
+     - 0.788
+     - 1.007
+     - 2 max
+     - E
+   * - Lowest RST_N, 300 mV pp at 1 MHz on VDDA around 3.15 V
+     - V
+     - 3.000
+     - 3.000
+     - 3.000
+     - 2.7 min
+     - E
+   * - TM_RST_N fall after READY falls in a VDDA dip, VCORE 1.8 V
+     - ns
+     - 1.41
+     - 1.57
+     - 1.84
+     - 50 max
      - E
    * - VDDA current, normal mode, tt only
      - uA
      -
-     - 12.5
+     - 13.8
      -
      - 60 max
      - E
@@ -265,69 +330,77 @@ at 27 C and 3.3 V. The View column gives what was simulated:
      - V
      - 0.99920
      - 0.99923
-     - 0.99945
+     - 0.99946
      - 0.975 to 1.025
      - C
    * - PAD at code 0111b set by the controller, VCORE 1.620 V
      - V
-     - 1.00351
-     - 1.00353
-     - 1.00371
+     - 1.0035
+     - 1.0035
+     - 1.0037
      - 0.979 to 1.029
      - C
    * - PAD at code 0111b minus PAD at code 1000b
      - mV
-     - 4.258
-     - 4.295
-     - 4.314
+     - 4.262
+     - 4.293
+     - 4.313
      - 4.0 to 4.65
      - C
    * - Reset assertion, 1.70 to 1.55 V step, 8 us after word 00h
      - us
-     - 0.250
-     - 0.313
-     - 0.375
+     - 0.262
+     - 0.327
+     - 0.392
      - 1.5 max
      - C
    * - Model minus transistors, falling threshold, codes 0000b, 1000b, 1111b
      - mV
-     - 0.024
-     - 0.224
-     - 0.249
+     - 0.221
+     - 0.292
+     - 0.292
      - -3 to 3
      - M, E
-   * - Model minus transistors, RST_N release after READY returns
+   * - Model minus transistors, RST_N release after READY returns from a VDDA dip
      - us
-     - 0.033
-     - 0.033
-     - 0.078
+     - 0.108
+     - 0.173
+     - 0.231
      - -0.3 to 0.3
      - M, E
 
-While VDDA, the bias or VREF is not ready, RST_N and TM_RST_N are held
-asserted. READY needs the bias current above about 0.4 of its value and VREF
-above the VREF_OK trip. It does not supervise VDDA. READY stays high while
-VDDA falls to 1.16 V at tt, 1.25 V at ss_cold and 1.04 V at ff_hot (model
-bench, VDDA decaying slowly), and a VDDA dip to 2.4 V for 20 us with VCORE at
-1.55 V leaves RST_N asserted.
+RST_N and TM_RST_N are held asserted while READY is low. READY is BIAS_OK
+AND VREF_OK AND VDDA_OK: the bias current above about 0.4 of its value, VREF
+above the VREF_OK trip, and VDDA above the monitor's trip. The monitor
+compares a tap at 20/56 of VDDA with VREF, so its trips scale with VREF. A
+low READY forces the hold latch to the tripped state and holds the blanking
+timer, so RST_N is released one blanking time (1.5 to 4.6 us) after READY
+returns. The monitor holds RST_N low on a slow VDDA fall down to 1.0 V. A
+drop of VDDA from 3.3 V straight to 1.0 V in 100 ns at ss and -40 C leaves
+its output where it was, because no thick-oxide device conducts there, and
+the drop that the monitor is shown to follow ends at 1.5 V. With VDDA below
+the trip and VREF rising after VCORE has passed 1.2 V, which section 5
+excludes, RST_N can be released while VREF lies between the VREF_OK trip
+and VDDA/2.80.
 
 The model's error at each code is given below, from the same run.
 
 =======  ==========  ==========  ==========
 Code     tt (mV)     ss_cold     ff_hot
 =======  ==========  ==========  ==========
-0000b    0.060       0.024       0.025
-1000b    0.224       0.238       0.145
-1111b    0.216       0.249       0.137
+0000b    0.058       0.040       0.021
+1000b    0.292       0.249       0.147
+1111b    0.228       0.249       0.221
 =======  ==========  ==========  ==========
 
-``make model-sweep`` (seed 1, after the run above) trims 10,000 dies drawn
-on the model at 27 C as the tester procedure does. Each die's amplifier
-offset is drawn from the spread of the trim bench's 16 samples and its
-divider units from the kit's res_high_po mismatch. No die lies outside +/-6 mV at -40, 27 or 125 C. The worst die
-reads -4.79 mV at 125 C, and the mean plus three standard deviations reaches
-6.26 mV. The distribution is close to uniform (the step's quantisation), so
-the three-sigma figure overstates its tails.
+``make model-sweep`` (seed 1, after the whole run at commit 13dd14a) trims
+10,000 dies drawn on the model at 27 C as the tester procedure does. Each
+die's amplifier offset is drawn from the spread of the trim bench's 16
+samples and its divider units from the kit's res_high_po mismatch. No die
+lies outside +/-6 mV at -40, 27 or 125 C. The worst die reads -4.62 mV at
+125 C, and the mean plus three standard deviations reaches 6.38 mV. The
+distribution is close to uniform (the step's quantisation), so the
+three-sigma figure overstates its tails.
 
 7 Test mode
 ===========
@@ -378,7 +451,7 @@ TM_CLK and TM_DAT edges in the bench        5 ns        ``testmode``
 One word at 10 MHz                          0.8 us
 PAD reading after a code word               4 to 5 us   ``testmode``, 1 us average
 First reading after VCORE reaches 1.620 V   10 us       ``testmode``
-Blanking after word 00h, ff_hot             1.76 us     ``testmode``
+Blanking after word 00h, ff_hot             1.75 us     ``testmode``
 Blanking after word 00h, tt                 3.11 us     ``testmode``
 Blanking after word 00h, ss_cold            5.09 us     ``testmode``
 ==========================================  ==========  ====================================
@@ -461,7 +534,7 @@ of that of hacbor_vmon is its string of 56 units of w=0.35 l=62.
 =========
 
 The curves below are drawn by ``make plots`` (scripts/plot_datasheet.py)
-from the run at commit 06af55f and from ``make model-sweep`` after it.
+from the run at commit 13dd14a and from ``make model-sweep`` after it.
 
 .. figure:: hacbor_threshold.png
 

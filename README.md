@@ -31,96 +31,107 @@ about 2.89 V.
 ## 1 Results
 
 The table below gives every row of the specification and its figure at each
-corner, from the whole `signoff run signoff/hacbor.toml` at commit 06af55f,
-which ends in SIGNOFF PASS (73 of 73 rows, 3 of 3 planted faults). The
-whole `.ci/run` on a clean clone at commit b561087, which adds the row of the
-code 0111b reading and the planted fault of the key count, ends in SIGNOFF
-PASS for all four configurations (74 of 74 rows and 4 of 4 faults in
-signoff/hacbor.toml). The amplifier, the
-bias and the hysteresis switch are drawn, and every row simulates their
-extracted netlists (Magic, capacitance only). The divider, the test switches,
-the level shifters and the output stage stay schematic transistors with
-junction areas and estimated wire loads. signoff prints such rows as "met on
-the schematic", because the run holds schematic blocks too. The trimmed rows
-hold 16 mismatch samples at each of -40, 27 and 125 C, and the untrimmed row
-16 samples at each corner.
+corner, from the whole `signoff run signoff/hacbor.toml` at commit 13dd14a,
+which ends in SIGNOFF PASS (87 of 87 rows, 5 of 5 planted faults). The
+amplifier, the bias, the hysteresis switch, the divider and the test
+switches are drawn, and every row simulates their extracted netlists
+(Magic, capacitance only). The level shifters, the output stage and the
+VDDA monitor stay schematic transistors with junction areas and estimated
+wire loads. signoff prints such rows as "met on the schematic", because the
+run holds schematic blocks too. The trimmed rows hold 16 mismatch samples at
+each of -40, 27 and 125 C, and the untrimmed row 16 samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Falling threshold before trim (V) | 1.575 to 1.665 | 1.6095 to 1.6312 | 1.6094 to 1.6315 | 1.6094 to 1.6307 |
-| Falling threshold after trim (mV) | -12 to 12 (stretch -6 to 6) | -3.88 to 3.49 | | |
-| Hysteresis (mV) | 20 to 45 | 32.2 | 32.3 | 31.9 |
-| Response, 1.70 to 1.55 V step (us) | at most 1.5 | 0.303 | 0.363 | 0.243 |
+| Falling threshold before trim (V) | 1.575 to 1.665 | 1.6126 to 1.6293 | 1.6127 to 1.6298 | 1.6122 to 1.6285 |
+| Falling threshold after trim (mV) | -12 to 12 (stretch -6 to 6) | -2.51 to 3.32 | | |
+| Hysteresis (mV) | 20 to 45 | 32.2 | 32.3 | 31.8 |
+| Response, 1.70 to 1.55 V step (us) | at most 1.5 | 0.325 | 0.385 | 0.266 |
 | Assertions under 100 MHz ripple at 1.68 V | 0 | 0 | 0 | 0 |
-| Threshold shift, 300 mV pp at 1 MHz on VDDA (mV) | -5 to 5 | -0.008 | | |
+| Threshold shift, 300 mV pp at 1 MHz on VDDA (mV) | -5 to 5 | 0.103 | | |
 | Follower phase margin into 5 pF (deg) | at least 55 | 81.6 | 87.0 | 76.6 |
-| Bias settling after a 10 us VDDA ramp (us) | at most 20 | 12.95 | 14.83 | 11.29 |
+| Bias settling after a 10 us VDDA ramp (us) | at most 20 | 13.01 | 14.92 | 11.33 |
 | Release level, 1 ms ramp (V) | 1.595 to 1.710 | 1.655 | | |
-| Highest RST_N below 1.5 V, 1 ms ramp (V) | at most 0.3 | 0.004 | | |
-| Release time, 10 us ramp (us) | at most 11 | 9.62 | 9.70 | 9.54 |
-| Release level, 10 us ramp (V) | at least 1.595 | 1.732 | 1.746 | 1.716 |
-| Highest RST_N below 1.5 V, 10 us ramp (V) | at most 0.3 | 0.006 | 0.006 | 0.004 |
-| VDDA current, normal mode (uA) | at most 60 | 12.5 | | |
+| Highest RST_N below 1.5 V, 1 ms ramp (V) | at most 0.3 | 0.003 | | |
+| Release time, 10 us ramp (us) | at most 11 | 9.63 | 9.72 | 9.55 |
+| Release level, 10 us ramp (V) | at least 1.595 | 1.734 | 1.749 | 1.718 |
+| Highest RST_N below 1.5 V, 10 us ramp (V) | at most 0.3 | 0.005 | 0.006 | 0.004 |
+| VDDA current, normal mode (uA) | at most 60 | 13.8 | | |
 | VCORE current, normal mode (uA) | at most 6 | 4.48 | | |
-| Model minus transistors, falling threshold, worst of codes 0000b, 1000b, 1111b (mV) | -3 to 3 | 0.224 | 0.249 | 0.145 |
+| Model minus transistors, falling threshold, worst of codes 0000b, 1000b, 1111b (mV) | -3 to 3 | 0.292 | 0.249 | 0.221 |
 | Controller bench failures, RTL and gates (803,800 checks) | 0 | 0 | | |
 | Unknown controller outputs after reset in Icarus | 0 | 0 | | |
 | Worst setup slack, slow and fast, 5% derate (ns) | at least 0 | 23.12 | | |
 | Worst hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.181 | | |
 | Routing violations after detailed routing | 0 | 0 | | |
 
-The project adds rows of its own, from the same run. Those of the test mode,
-the model and the readiness loop are given below; the others (the trim steps,
-the bias and amplifier currents against a 100 mV drop of VDDA, the VREF_OK
-trip at both ends of VDDA, 0.899 to 0.904 V, a VDDA dip and decay below the
-range, and the design-review cases) are listed with their figures in
-doc/design_review.rst.
+The project adds rows of its own, from the same run. Those of the VDDA
+monitor, the test mode, the model and the readiness loop are given below;
+the others (the trim steps, the bias and amplifier currents against a 100 mV
+drop of VDDA, the VREF_OK trip at both ends of VDDA, 0.899 to 0.905 V, the
+VDDA dips and decays, and the design-review cases) are listed with their
+figures in doc/design_review.rst. The monitor's trips hold 16 mismatch
+samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| PAD at code 1000b set by the controller in d_cosim, VCORE 1.620 V (V) | 0.975 to 1.025 | 0.99923 | 0.99920 | 0.99945 |
-| PAD at code 0111b set by the controller, VCORE 1.620 V (V) | 0.979 to 1.029 | 1.00353 | 1.00351 | 1.00371 |
-| PAD at code 0111b minus code 1000b, through the controller (mV) | 4.0 to 4.65 | 4.295 | 4.314 | 4.258 |
-| Reset assertion after word 00h with TM_CLK stopped (us) | at most 1.5 | 0.313 | 0.375 | 0.250 |
+| VDDA falling trip, 0.5 mV/us (V) | 2.70 to 2.90 | 2.7824 to 2.8053 | 2.7813 to 2.8052 | 2.7834 to 2.8057 |
+| VDDA rising trip, 0.5 mV/us (V) | at most 2.95 | 2.8800 to 2.9048 | 2.8797 to 2.9055 | 2.8795 to 2.9037 |
+| VDDA monitor hysteresis (mV) | 30 to 150 | 96.9 to 99.5 | 97.6 to 100.4 | 95.6 to 98.0 |
+| Monitor current from VDDA (uA) | at most 3 | 1.35 | 1.11 | 1.69 |
+| Monitor current without its string (uA) | at most 1.5 | 0.41 | 0.31 | 0.60 |
+| Highest RST_N, VDDA falling at 3.3 V/ms from the trip to 1.0 V, VCORE 1.8 V (V) | at most 0.3 | 2e-6 | 2e-6 | 4e-6 |
+| Reset assertion, VDDA step from 3.3 to 2.5 V in 10 ns (us) | at most 2 | 0.788 | 1.007 | 0.612 |
+| Lowest RST_N, 300 mV pp at 1 MHz on VDDA around 3.15 V (V) | at least 2.7 | 3.000 | 3.000 | 3.000 |
+| TM_RST_N after READY falls in a VDDA dip (ns) | at most 50 | 1.57 | 1.84 | 1.41 |
+| PAD at code 1000b set by the controller in d_cosim, VCORE 1.620 V (V) | 0.975 to 1.025 | 0.99923 | 0.99920 | 0.99946 |
+| PAD at code 0111b set by the controller, VCORE 1.620 V (V) | 0.979 to 1.029 | 1.0035 | 1.0035 | 1.0037 |
+| PAD at code 0111b minus code 1000b, through the controller (mV) | 4.0 to 4.65 | 4.293 | 4.313 | 4.262 |
+| Reset assertion after word 00h with TM_CLK stopped (us) | at most 1.5 | 0.327 | 0.392 | 0.262 |
 | Controller outputs unknown before the key, d_cosim | 0 | 0 | 0 | 0 |
-| Model minus transistors, release after READY returns (us) | -0.3 to 0.3 | 0.033 | 0.078 | 0.039 |
-| Readiness-loop settling after a 10 us VDDA ramp (us) | at most 20 | 9.37 | 11.97 | 6.80 |
+| Model minus transistors, release after READY returns from a VDDA dip (us) | -0.3 to 0.3 | 0.173 | 0.231 | 0.108 |
+| Readiness-loop settling after a 10 us VDDA ramp (us) | at most 20 | 9.37 | 11.97 | 6.83 |
 | Readiness-loop settling after a 1 ms VDDA ramp (us) | at most 20 | 0 | 0 | 0 |
-| Readiness-loop current (nA) | 100 to 500 | 199.8 | 145.7 | 275.9 |
+| Readiness-loop current (nA) | 100 to 500 | 199.8 | 145.7 | 276.0 |
 | Start-up kick current after settling, 10 us ramp (nA) | at most 1 | 8e-7 | 7e-11 | 0.0017 |
 | Keys that arm in the constrained-random stream (100,000 cycles) | at least 100 | 1250 | | |
 | Damaged keys that leave the controller idle | at least 100 | 2016 | | |
 
-`make model-sweep` after that run trims 10,000 dies drawn on the model: none
-lies outside -6 to 6 mV at -40, 27 or 125 C, the worst reads -4.79 mV, and
-the mean plus three standard deviations reaches 6.26 mV (doc/design_notes.rst,
-note 9.6). doc/datasheet.rst gives these figures as a vendor's datasheet,
-with minimum, typical and maximum, and its curves in doc/ come from the same
-run and sweep.
+`make model-sweep` after the same run trims 10,000 dies drawn on the model:
+none lies outside -6 to 6 mV at -40, 27 or 125 C, the worst reads -4.62 mV,
+and the mean plus three standard deviations reaches 6.38 mV (the method is
+note 9.6 of doc/design_notes.rst). doc/datasheet.rst gives these figures as
+a vendor's datasheet, with minimum, typical and maximum, and its curves in
+doc/ come from the same run and sweep.
 
 The drawn blocks are given below, each signed off alone by its own
-configuration in the same run. The row of each is met at every corner, with
-the schematic figure from `signoff sim CONFIG BENCH --schematic` at commit
-de07175, whose schematics are those of 2b8cfaa.
+configuration, at commit 8156879, whose layout scripts and schematics are
+those of 13dd14a. The row of each is met at every corner, with the
+schematic figure from `signoff sim CONFIG BENCH --schematic`: at commit
+de07175 for the first three, on the divider's schematic of today for the
+divider, and from the crossings run at commit ba6f17d (doc/design_notes.rst,
+section 7) for the test switches.
 
 | Block | Area (um2) | Wiring (fF) | Row | Schematic | Extracted |
 |---|---|---|---|---|---|
 | hacbor_amp | 5115 | 504 | follower phase margin (deg), worst at ff_hot | 77.4 | 76.6 |
-| hacbor_bias | 8329 | 376 | start-up settling (us), worst at ss_cold | 13.99 | 14.71 |
+| hacbor_bias | 8329 | 376 | start-up settling (us), worst at ss_cold | 13.99 | 14.79 |
 | hacbor_hyst | 34 | 3.1 | hysteresis with the divider (mV), worst at ff_hot | 31.4 | 31.4 |
+| hacbor_divider | 5444 | 389 | largest trim step at the rail (mV), worst at ss_cold | 6.967 | 6.966 |
+| hacbor_tsw | 170 | 26 | largest TG3 on-resistance over 0.8 to 1.3 V (ohm), worst at ss_cold | 499.9 | 502.2 |
 
-In the whole monitor the extracted blocks move the figures as follows, from
-the crossings run of the schematic at commit de07175 (doc/design_notes.rst,
-section 7): follower phase margin 82.3, 87.6 and 77.4 deg on the schematic
-against 81.6, 87.0 and 76.6 deg extracted, response 0.283, 0.343 and
-0.223 us against 0.303, 0.363 and 0.243 us, and bias settling 12.15, 13.99
-and 10.51 us against 12.95, 14.83 and 11.29 us (tt, ss_cold and ff_hot). The
-falling threshold over the 48 samples spans 1.6094 to 1.6315 V on the
-extracted blocks against 1.609 to 1.631 V on the schematic (run at commit
-07f9048), and the extracted pair and mirror keep one device for each unit.
-Pictures of the drawn blocks are in doc/ (hacbor_amp_layout.png,
-hacbor_bias_layout.png, hacbor_hyst_layout.png), made by
-`make plots` with scripts/render_layout.py.
+The extracted divider keeps one device for each of its 123 unit resistors
+and its two dummies, with no merged units, so each unit draws its own
+mismatch. Over the 48 samples of the falling threshold the extracted
+blocks give 1.6122 to 1.6298 V (sigma 5.1 to 5.3 mV by corner) against
+1.6085 to 1.6312 V (sigma 4.9 to 5.2 mV) with the divider as its schematic,
+and the trim steps read 6.80 to 6.97 mV on both. With the divider and the
+test switches drawn, the response reads 0.325, 0.385 and 0.266 us (tt,
+ss_cold, ff_hot) against 0.303, 0.363 and 0.243 us before, and the tap now
+carries 102 fF of extracted wiring where the schematic had a 10 fF
+estimate. Pictures of the drawn blocks are in doc/ (hacbor_amp_layout.png,
+hacbor_bias_layout.png, hacbor_hyst_layout.png, hacbor_divider_layout.png,
+hacbor_tsw_layout.png), made by `make plots` with scripts/render_layout.py.
 
 ## 2 Use
 
@@ -157,8 +168,11 @@ matplotlib, which it installs with pip. `.ci/run` installs pytest and the
 system packages it uses, checks the tools and the PDK, runs `make` as a new
 user would, then runs `make test`. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. Every configuration ends in SIGNOFF PASS. `signoff/pending`
-still lists two cases outside the locked rows, found by `make margins` and
-`make crossings` (doc/design_notes.rst, section 7).
+still lists two cases outside the locked rows and the specified conditions:
+the amplifier's tail cascode at ss, 125 C and 3.0 V with low resistance,
+found by `make margins` (doc/design_notes.rst, section 7), and a VREF that
+rises after VCORE while VDDA rests below the monitor's trip
+(doc/design_review.rst, V3).
 
 ## 3 Pins
 
@@ -183,45 +197,46 @@ command words doc/datasheet.rst gives.
 The time of each bench of signoff/hacbor.toml is given below, summed over the
 corners and samples that a whole run gives it. It is the wall time of each
 ngspice, Icarus or flow run, read from the times of its files in the whole
-run at commit 06af55f, where every run holds one thread. These wall times
-are longer than the CPU time. They add up to about 41.5 minutes, while the
-whole `.ci/run` on a
-clean clone at commit b561087 took 29.7 CPU minutes and 5.5 minutes on 8
-cores, with the drawing, the four configurations and the six planted
-faults. Against commit 2b8cfaa the new benches are ready_startup and
-testmode, and the model bench now runs three codes and a release case.
+run at commit 13dd14a, where every run holds one thread. These wall times
+are longer than the CPU time. They add up to about 43 minutes, and the
+whole run took 46.3 CPU minutes and 9.2 minutes on 8 cores, with its five
+planted faults (205 s). Against commit b561087 the new benches are
+vmon_trip, vmon_core and vdda_decay, whose decays came out of vdda_dip.
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| thr | 3 corners x 16 samples | 292 |
-| trim | 16 samples x 3 temperatures | 856 |
-| hyst | 3 | 29.2 |
-| resp | 3 | 17.1 |
-| ripple | 3 | 248 |
-| psrr | 1 | 29.3 |
-| follower | 3 | 3.8 |
-| startup | 3 | 17.9 |
-| ready_startup | 3 | 34.8 |
-| ramp_slow | 1 | 4.0 |
-| ramp_fast | 3 | 17.1 |
-| supply | 1 | 2.8 |
-| divider_steps | 3 | 1.6 |
-| supply_step | 3 | 7.1 |
-| follower_steps | 1 | 31.2 |
-| testmode | 3 | 33.4 |
-| review_power_order | 1 | 14.3 |
-| review_vref_absent | 1 | 8.2 |
-| review_vref_late | 1 | 9.1 |
-| review_latch_state | 1 | 14.6 |
-| review_tm_exit | 1 | 10.1 |
-| review_tm_exit_near | 3 | 58.9 |
-| review_force | 1 | 8.6 |
-| review_vref_ok | 3 corners x 3 supplies | 93.0 |
-| review_lag | 2 | 14.8 |
-| vdda_dip | 2 corners | 320 |
-| model | 3 | 223 |
-| logic | 1 | 8.3 |
-| flow | 1 | 83.7 |
+| thr | 3 corners x 16 samples | 302 |
+| trim | 16 samples x 3 temperatures | 816 |
+| hyst | 3 | 23.4 |
+| resp | 3 | 13.1 |
+| ripple | 3 | 201 |
+| psrr | 1 | 25.6 |
+| follower | 3 | 2.9 |
+| startup | 3 | 12.3 |
+| ready_startup | 3 | 28.7 |
+| ramp_slow | 1 | 3.5 |
+| ramp_fast | 3 | 14.9 |
+| supply | 1 | 1.9 |
+| divider_steps | 3 | 1.4 |
+| supply_step | 3 | 4.4 |
+| follower_steps | 1 | 30.3 |
+| testmode | 3 | 28.3 |
+| review_power_order | 1 | 9.3 |
+| review_vref_absent | 1 | 5.4 |
+| review_vref_late | 1 | 5.6 |
+| review_latch_state | 1 | 8.7 |
+| review_tm_exit | 1 | 6.0 |
+| review_tm_exit_near | 3 | 34.7 |
+| review_force | 1 | 4.6 |
+| review_vref_ok | 3 corners x 3 supplies | 71.6 |
+| review_lag | 2 | 13.2 |
+| vdda_dip | 3 | 255 |
+| vdda_decay | 3 | 204 |
+| vmon_trip | 3 corners x 16 samples, and 3 nominal | 112 |
+| vmon_core | 3 | 103 |
+| model | 3 | 183 |
+| logic | 1 | 5.1 |
+| flow | 1 | 57.5 |
 
 ## 5 Files
 

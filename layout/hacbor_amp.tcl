@@ -64,22 +64,6 @@ proc tag {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
-# well or substrate ring on the centre line of its contacts, metal1 on the
-# sides listed
-proc ring {kind x1 y1 x2 y2 sides} {
-    setbox $x1 $y1 $x2 $y2
-    if {$kind eq "n"} { sky130::mvnwell_draw } else { sky130::mvsubconn_guard_draw }
-    foreach side $sides {
-        switch $side {
-            left   { setbox [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}] }
-            right  { setbox [expr {$x2 - 0.085}] [expr {$y1 + 0.3}] [expr {$x2 + 0.085}] [expr {$y2 - 0.3}] }
-            top    { setbox [expr {$x1 + 0.3}] [expr {$y2 - 0.085}] [expr {$x2 - 0.3}] [expr {$y2 + 0.085}] }
-            bottom { setbox [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}] }
-        }
-        sky130::mcon_draw
-    }
-}
-
 # =============================================================================
 # VDDA well: tail and load units, cascodes, tie switch
 # =============================================================================
@@ -93,7 +77,7 @@ set row_cas    34.0
 set row_v1     40.5
 set row_v2     46.5
 
-ring n 0.0 30.8 80.0 50.1 {left right}
+well_ring n 0.0 30.8 80.0 50.1 {left right}
 
 # tail (T) and second-stage load (P) units share vbp and interleave 1:2
 set vbp_pattern {D P P T P P T T P P T P P D}
@@ -199,7 +183,7 @@ set row_p1     23.5
 set row_p2     17.1
 set tail_rail  [expr {($row_p1 + $row_p2) / 2.0}]
 
-ring n 28.5 13.2 51.5 27.4 {left right top}
+well_ring n 28.5 13.2 51.5 27.4 {left right top}
 wire metal1 0.4 28.5 $tail_rail 51.5 $tail_rail
 
 # ABBA over BAAB, A on inp and stage1, B on inn and mirror
@@ -271,7 +255,7 @@ set m_stage1    [expr {$row_m - 0.9}]
 set m_mirror    [expr {$row_m + 0.9}]
 set n_out       [expr {$row_n - 1.2}]
 
-ring p 21.5 -6.5 88.0 10.3 {left}
+well_ring p 21.5 -6.5 88.0 10.3 {left}
 # Magic grows the thick-oxide marker of the top bar to 0.54 um only, under the
 # 0.6 um rule, so the tap there is widened.
 rect mvpsd 21.5 10.05 88.0 10.55

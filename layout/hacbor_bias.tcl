@@ -16,38 +16,6 @@ proc tag {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
-# tie ring on its centre line, with metal1 over every side but an open bottom
-proc ring {diff contact x1 y1 x2 y2 bottom} {
-    set rules [dict merge $sky130::ruleset [dict create \
-        plus_diff_type $diff plus_contact_type $contact]]
-    set cx [u [expr {($x1 + $x2) / 2.0}]]
-    set cy [u [expr {($y1 + $y2) / 2.0}]]
-    box $cx $cy $cx $cy
-    tech unlock *
-    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $rules
-    tech revert
-    set sides [list $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2]
-    if {$bottom} { lappend sides $x1 $y1 $x2 $y1 }
-    foreach {xa ya xb yb} $sides {
-        rect metal1 [expr {$xa - 0.115}] [expr {$ya - 0.115}] \
-            [expr {$xb + 0.115}] [expr {$yb + 0.115}]
-        if {$ya == $yb} {
-            rect mcon [expr {$xa + 0.4}] [expr {$ya - 0.085}] \
-                [expr {$xb - 0.4}] [expr {$ya + 0.085}]
-        } else {
-            rect mcon [expr {$xa - 0.085}] [expr {$ya + 0.4}] \
-                [expr {$xa + 0.085}] [expr {$yb - 0.4}]
-        }
-    }
-}
-
-# wire with its ends carried half a width past the points, for clean corners
-proc seg {layer w x1 y1 x2 y2} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
-}
-
 proc nmos {name x y w l} {
     place $name sky130_fd_pr__nfet_g5v0d10v5 $x $y w $w l $l nf 1 guard 0 \
         topc 1 botc 0
@@ -109,7 +77,7 @@ proc unit {i} { return [expr {48.3 + 5.3 * $i}] }
 # =============================================================================
 # NMOS array
 # =============================================================================
-ring mvpsd mvpsc {*}$n_ring 1
+guard_ring_at mvpsd mvpsc {*}$n_ring {top left right bottom}
 set n_bottom [lindex $n_ring 1]
 
 # -----------------------------------------------------------------------------
@@ -226,7 +194,7 @@ via2 $x_det2 $y_det
 # =============================================================================
 # PMOS rows
 # =============================================================================
-ring mvnsd mvnsc {*}$p_ring 1
+guard_ring_at mvnsd mvnsc {*}$p_ring {top left right bottom}
 lassign $p_ring px1 py1 px2 py2
 rect nwell [expr {$px1 - 0.475}] [expr {$py1 - 0.475}] \
     [expr {$px2 + 0.475}] [expr {$py2 + 0.475}]
@@ -393,7 +361,7 @@ proc strip {k} { return [expr {3.0 + 1.17 * $k}] }
 place rd_a sky130_fd_pr__res_high_po_0p69 [strip 4]    $yr l 62.625 nx 9  guard 0
 place rc_r sky130_fd_pr__res_high_po_0p69 [strip 16.5] $yr l 62     nx 16 guard 0
 place rd_b sky130_fd_pr__res_high_po_0p69 [strip 29]   $yr l 62.625 nx 9  guard 0
-ring psd psc {*}$r_ring 0
+guard_ring_at psd psc {*}$r_ring {top left right}
 
 # head centres
 proc head {k side} {

@@ -6,40 +6,6 @@
 # strips, and metal3 drops the string's nodes to the trim switches below and
 # to Cf on the right.
 
-# -----------------------------------------------------------------------------
-# local helpers
-# -----------------------------------------------------------------------------
-# wire with its ends carried half a width past the points
-proc seg {layer w x1 y1 x2 y2} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-# tie ring on its centre line, metal1 over all four sides
-proc tie_ring {diff contact x1 y1 x2 y2} {
-    set rules [dict merge $sky130::ruleset [dict create \
-        plus_diff_type $diff plus_contact_type $contact]]
-    set cx [u [expr {($x1 + $x2) / 2.0}]]
-    set cy [u [expr {($y1 + $y2) / 2.0}]]
-    box $cx $cy $cx $cy
-    tech unlock *
-    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $rules
-    tech revert
-    foreach {xa ya xb yb} [list $x1 $y2 $x2 $y2  $x1 $y1 $x2 $y1 \
-                                $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect metal1 [expr {$xa - 0.115}] [expr {$ya - 0.115}] \
-            [expr {$xb + 0.115}] [expr {$yb + 0.115}]
-        if {$ya == $yb} {
-            rect mcon [expr {$xa + 0.4}] [expr {$ya - 0.085}] \
-                [expr {$xb - 0.4}] [expr {$ya + 0.085}]
-        } else {
-            rect mcon [expr {$xa - 0.085}] [expr {$ya + 0.4}] \
-                [expr {$xa + 0.085}] [expr {$yb - 0.4}]
-        }
-    }
-}
-
 # =============================================================================
 # strings
 # =============================================================================
@@ -93,7 +59,7 @@ set track_rb 7.1
 set ring_y   8.4
 set ring_x1  [expr {$x_first - 1.4}]
 set ring_x2  [expr {$x_last + 1.4}]
-tie_ring psd psc $ring_x1 [expr {-$ring_y}] $ring_x2 $ring_y
+guard_ring_at psd psc $ring_x1 [expr {-$ring_y}] $ring_x2 $ring_y {top bottom left right}
 
 # dummies to the ring
 foreach k [list 0 [expr {$units + 1}]] {

@@ -74,6 +74,59 @@ proc via3 {x y} {
     rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
+# wire with its ends carried half a width past the points, for clean corners
+proc seg {layer w x1 y1 x2 y2} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# -----------------------------------------------------------------------------
+# tie rings
+# -----------------------------------------------------------------------------
+# thick-oxide n-well or substrate ring on the centre line of its contacts,
+# metal1 on the sides listed
+proc well_ring {kind x1 y1 x2 y2 sides} {
+    setbox $x1 $y1 $x2 $y2
+    if {$kind eq "n"} { sky130::mvnwell_draw } else { sky130::mvsubconn_guard_draw }
+    foreach side $sides {
+        switch $side {
+            left   { setbox [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}] }
+            right  { setbox [expr {$x2 - 0.085}] [expr {$y1 + 0.3}] [expr {$x2 + 0.085}] [expr {$y2 - 0.3}] }
+            top    { setbox [expr {$x1 + 0.3}] [expr {$y2 - 0.085}] [expr {$x2 - 0.3}] [expr {$y2 + 0.085}] }
+            bottom { setbox [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}] }
+        }
+        sky130::mcon_draw
+    }
+}
+
+# the kit's guard ring of the given diffusion on its centre line, metal1 and
+# contacts on the sides listed
+proc guard_ring_at {diff contact x1 y1 x2 y2 sides} {
+    set rules [dict merge $sky130::ruleset [dict create \
+        plus_diff_type $diff plus_contact_type $contact]]
+    set cx [u [expr {($x1 + $x2) / 2.0}]]
+    set cy [u [expr {($y1 + $y2) / 2.0}]]
+    box $cx $cy $cx $cy
+    tech unlock *
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $rules
+    tech revert
+    set ends [dict create top [list $x1 $y2 $x2 $y2] bottom [list $x1 $y1 $x2 $y1] \
+                          left [list $x1 $y1 $x1 $y2] right [list $x2 $y1 $x2 $y2]]
+    foreach side $sides {
+        lassign [dict get $ends $side] xa ya xb yb
+        rect metal1 [expr {$xa - 0.115}] [expr {$ya - 0.115}] \
+            [expr {$xb + 0.115}] [expr {$yb + 0.115}]
+        if {$ya == $yb} {
+            rect mcon [expr {$xa + 0.4}] [expr {$ya - 0.085}] \
+                [expr {$xb - 0.4}] [expr {$ya + 0.085}]
+        } else {
+            rect mcon [expr {$xa - 0.085}] [expr {$ya + 0.4}] \
+                [expr {$xa + 0.085}] [expr {$yb - 0.4}]
+        }
+    }
+}
+
 # port: metal in the top cell with its label
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2

@@ -26,21 +26,6 @@ proc stack {x y} {
     via2 $x $y
 }
 
-# tie ring on its centre line, metal1 on the sides listed
-proc tie_ring {kind x1 y1 x2 y2 sides} {
-    setbox $x1 $y1 $x2 $y2
-    if {$kind eq "n"} { sky130::mvnwell_draw } else { sky130::mvsubconn_guard_draw }
-    foreach side $sides {
-        switch $side {
-            left   { setbox [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}] }
-            right  { setbox [expr {$x2 - 0.085}] [expr {$y1 + 0.3}] [expr {$x2 + 0.085}] [expr {$y2 - 0.3}] }
-            top    { setbox [expr {$x1 + 0.3}] [expr {$y2 - 0.085}] [expr {$x2 - 0.3}] [expr {$y2 + 0.085}] }
-            bottom { setbox [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}] }
-        }
-        sky130::mcon_draw
-    }
-}
-
 # =============================================================================
 # floor plan
 # =============================================================================
@@ -70,7 +55,7 @@ set s_out3b [expr {$x_tg3 + 0.79}]
 # =============================================================================
 # NMOS row on VSSA
 # =============================================================================
-tie_ring p {*}$n_ring {left right bottom}
+well_ring p {*}$n_ring {left right bottom}
 # The marker that Magic grows over a bare top bar is 0.54 um wide, under the
 # 0.6 um rule, so the tap there is widened.
 lassign $n_ring nx1 ny1 nx2 ny2
@@ -84,7 +69,7 @@ tg_nmos tg3_n $x_tg3 $n_top 5 2
 # =============================================================================
 # PMOS row in the VDDA well
 # =============================================================================
-tie_ring n {*}$p_ring {left right top}
+well_ring n {*}$p_ring {left right top}
 
 # TG3 as two fingers of W=2.5
 tg_pmos tg1_p $x_tg1 $p_bottom 2   1

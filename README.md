@@ -106,7 +106,9 @@ doc/ come from the same run and sweep.
 
 The drawn blocks are given below, each signed off alone by its own
 configuration, at commit 8156879, whose layout scripts and schematics are
-those of 13dd14a. The row of each is met at every corner, with the
+those of 13dd14a. The ring and wire procedures of the block scripts have
+since moved into layout/hacbor_layout.tcl, and a per-layer XOR in KLayout
+of the five GDS files before and after reads no difference. The row of each is met at every corner, with the
 schematic figure from `signoff sim CONFIG BENCH --schematic`: at commit
 de07175 for the first three, on the divider's schematic of today for the
 divider, and from the crossings run at commit ba6f17d (doc/design_notes.rst,

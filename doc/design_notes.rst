@@ -934,9 +934,10 @@ datasheet states the fast drop below 1.5 V as a limit of the monitor.
 11.4 Release after a VDDA dip
 -----------------------------
 With READY following VDDA, the model bench compares the release after a
-VDDA dip to 2.5 V instead of a VREF dip. The transistors release 0.21, 0.19
-and 0.13 us before the model at tt, ss_cold and ff_hot (4 to 8 % of the
-blanking time measured after TEST falls), against 0.03 to 0.08 us on the
-VREF dip. The runs (``signoff sim signoff/hacbor.toml model``, commit
-b545eaf) did not show the cause, and the difference stays within the
-row's 0.3 us.
+VDDA dip to 2.5 V instead of a VREF dip. The transistors release 0.173,
+0.231 and 0.108 us before the model at tt, ss_cold and ff_hot (5 to 7 % of
+the blanking time measured after TEST falls), against 0.03 to 0.08 us on
+the VREF dip, in the whole run at commit 13dd14a, where that run integrates
+by Gear at a 20 ns limit (6.6). The trapezoidal runs at commit b545eaf read
+0.21, 0.19 and 0.13 us. Neither showed the cause, and the difference stays
+within the row's 0.3 us.

@@ -202,8 +202,12 @@ ngspice, Icarus or flow run, read from the times of its files in the whole
 run at commit 13dd14a, where every run holds one thread. These wall times
 are longer than the CPU time. They add up to about 43 minutes, and the
 whole run took 46.3 CPU minutes and 9.2 minutes on 8 cores, with its five
-planted faults (205 s). Against commit b561087 the new benches are
-vmon_trip, vmon_core and vdda_decay, whose decays came out of vdda_dip.
+planted faults (205 s). The whole `.ci/run` on a clean clone at commit
+fa48126, with the drawing, the unit tests and all six configurations, took
+46.2 CPU minutes and 10.0 minutes on 8 cores, and every configuration ended
+in SIGNOFF PASS (87 of 87 rows and 5 of 5 faults in signoff/hacbor.toml).
+Against commit b561087 the new benches are vmon_trip, vmon_core and
+vdda_decay, whose decays came out of vdda_dip.
 
 | Bench | Runs | Time (s) |
 |---|---|---|

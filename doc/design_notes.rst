@@ -513,6 +513,19 @@ one, not kept). ``vdda_dip`` now integrates by Gear, and the model bench
 reads the transistors' release after the VDDA dip by Gear at a 20 ns step
 limit.
 
+6.7 Rows that signoff could not judge
+-------------------------------------
+Three configuration slips of the monitor's benches stopped runs before any
+figure was judged. The first crossings run of ``vdda_dip`` ended at every
+corner with "the measure ready_rise found nothing", because READY never
+returns in the decays; the decays now form ``vdda_decay``, which does not
+look for a return. The whole run at commit 8156879 refused the three decay
+rows, because that deck starts VDDA at 3.3 V at every corner and never
+uses the corner's supply; each row now gives that reason. The same run
+showed the monitor's trip rows holding 16 samples at tt alone, since a row
+with ``samples`` and no ``corners`` samples only the typical corner; the
+three rows now name all three corners.
+
 7 Crossed corners
 =================
 

@@ -6,6 +6,7 @@
 .include cells/hacbor_amp.spice
 .include cells/hacbor_out.spice
 .include cells/hacbor_vmon.spice
+.include cells/hacbor_bgr.spice
 .include cells/hacbor_tsw.spice
 .include cells/hacbor_ls.spice
 .include cells/hacbor_divider.spice
@@ -20,6 +21,8 @@ rvref   vref_src  vref  10k
 rtest   0         test   1k
 rfollow 0         follow 1k
 rforce  0         force  1k
+rrefout 0         refout 1k
+rrefsel 0         ref_sel 1k
 rtrim0  0         trim0  1k
 rtrim1  0         trim1  1k
 rtrim2  0         trim2  1k
@@ -29,14 +32,17 @@ rtrim3  vcore_src trim3  1k
 xls_test   vdda 0 test   test_h   test_hb   hacbor_ls
 xls_follow vdda 0 follow follow_h follow_hb hacbor_ls
 xls_force  vdda 0 force  force_h  force_hb  hacbor_ls
+xls_refout vdda 0 refout refout_h refout_hb hacbor_ls
 xdivider   vcore 0 tap hseg trim0 trim1 trim2 trim3 hacbor_divider
 xhyst      hseg hyst 0 hacbor_hyst
 xdut       vdda 0 vbp vbpc vbn bias_ok hacbor_bias
+xbgr       vdda 0 vbp vref_int bgr_ok hacbor_bgr
 xamp       vdda 0 tap inn cmp follow_h vbp vbpc hacbor_amp
-xtsw       vdda 0 vref inn cmp pad follow_h follow_hb hacbor_tsw
-xvmon      vdda 0 vref vbp vdda_ok hacbor_vmon
+xtsw       vdda 0 vref vref_int inn cmp pad follow_h follow_hb ext_on ext_onb int_on
++ int_onb refout_h refout_hb hacbor_tsw
+xvmon      vdda 0 vref_int vbp vdda_ok hacbor_vmon
 xout       vdda 0 vcore vref cmp test_h force_h vbp vbpc vbn bias_ok vdda_ok rst_n hyst
-+ tm_rst_n hacbor_out
++ tm_rst_n ref_sel bgr_ok follow_h ext_on ext_onb int_on int_onb hacbor_out
 
 * loads and top-level wire estimates
 cpad        pad      0 5p

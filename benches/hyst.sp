@@ -6,6 +6,7 @@
 .include benches/hacbor_fixture.spice
 
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
+.param ref_sel=0
 .param f_hi=1.70 f_lo=1.50 t_f=40u r_lo=1.55 r_hi=1.75 t_r=40u
 
 * power-up, falling ramp, rising ramp

@@ -68,6 +68,7 @@ DECK = """* model bench
 .include {root}/benches/hacbor_fixture.spice
 
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
+.param ref_sel=0
 .param test_on=0 follow_on=0 t_test_on=28u t_test_off=1 v_hi=1.70 v_lo=1.50 t_fall=40u
 .param vdda_0=0 vcore_0=0 test_0=0 force_on=0
 .param t_vdda=1 vdda_fall=1m vdda_end={vdd} vdda_hold=1 vdda_back={vdd}

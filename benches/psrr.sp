@@ -4,6 +4,7 @@
 .include benches/hacbor_fixture.spice
 
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
+.param ref_sel=0
 .param v_hi=1.70 v_lo=1.50 t_fall=40u rip_amp=0
 
 * power-up, ripple on VDDA from 35 us, falling ramp

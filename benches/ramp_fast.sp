@@ -4,6 +4,7 @@
 .include benches/hacbor_fixture.spice
 
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
+.param ref_sel=0
 
 vvdda  vdda      0 pwl(0 0 10u {vdd})
 vvcore vcore_src 0 pwl(0 0 20u 0 30u 1.8)

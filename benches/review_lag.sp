@@ -4,6 +4,7 @@
 .include benches/hacbor_fixture.spice
 
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
+.param ref_sel=0
 .param v_hi=1.66 v_lo=1.58 t_fall=80u
 
 vvdda  vdda      0 pwl(0 0 10u {vdd})

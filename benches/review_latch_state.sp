@@ -6,6 +6,7 @@
 .include benches/hacbor_fixture.spice
 
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
+.param ref_sel=0
 .param q_start=0 qb_start=1.2 v_rest=1.5
 
 vvdda  vdda      0 pwl(0 1.2 10u {vdd})

@@ -4,6 +4,7 @@
 .include benches/hacbor_fixture.spice
 
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
+.param ref_sel=0
 .param t_vdda=10u
 
 * VCORE up at 10 us, VDDA from 20 us, step test at 90 us after VDDA is up,

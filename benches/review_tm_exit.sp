@@ -4,6 +4,7 @@
 .include benches/hacbor_fixture.spice
 
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
+.param ref_sel=0
 
 * test mode 40 to 60 us at 1.8 V, both controls fall together at 60 us,
 * step 1.70 to 1.55 V at 75 us

@@ -4,6 +4,7 @@
 .include benches/hacbor_fixture.spice
 
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
+.param ref_sel=0
 .param v_exit=1.625
 
 * test mode from 40 us at 1.8 V, core rail lowered to v_exit in test mode,

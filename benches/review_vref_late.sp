@@ -4,9 +4,10 @@
 .include benches/hacbor_fixture.spice
 
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
-.param v_rest=1.19
+.param ref_sel=0
+.param v_rest=1.19 vdda_run={vdd}
 
-vvdda  vdda      0 pwl(0 0 10u {vdd})
+vvdda  vdda      0 pwl(0 0 10u {vdda_run})
 vvcore vcore_src 0 pwl(0 0 15u 0 20u {v_rest})
 vvref   vref_src   0 pwl(0 0 30u 0 1030u 1.0)
 vtest   test_cmd   0 dc 0
@@ -28,5 +29,13 @@ reset
 tran 50n 1060u 0 500n
 meas tran held_145 max v(rst_n) from=0 to=1060u
 echo "held_145_v = $&held_145"
+
+* VDDA held below the monitor's trip, core rail up
+alterparam v_rest = 1.8
+alterparam vdda_run = 2.6
+reset
+tran 50n 1060u 0 500n
+meas tran held_low_vdda max v(rst_n) from=0 to=1060u
+echo "held_low_vdda_v = $&held_low_vdda"
 .endc
 .end

@@ -4,6 +4,7 @@
 .include benches/hacbor_fixture.spice
 
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
+.param ref_sel=0
 
 * power-up, core rail to vcore, average over 50 to 60 us
 vvdda  vdda      0 pwl(0 0 10u {vdd})

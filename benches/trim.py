@@ -25,6 +25,7 @@ DECK = """* trim bench
 .include {root}/benches/hacbor_fixture.spice
 
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
+.param ref_sel=0
 .param vdd_run=3.3 test_on=0 v_hi=1.70 v_lo=1.50 t_fall=40u
 
 * power-up, core rail to 1.8 V, test mode and follower, then the core rail

@@ -4,6 +4,7 @@
 .include benches/hacbor_fixture.spice
 
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
+.param ref_sel=0
 .param v_core=1.8
 .param v_top={vdd} t_fall=1u v_low=2.4 t_low=20u v_end={vdd}
 .param t_dip=60u

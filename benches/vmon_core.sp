@@ -4,6 +4,7 @@
 .include benches/hacbor_fixture.spice
 
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
+.param ref_sel=0
 .param v_top={vdd} t_edge=50u t_fall={(vdd-0.9)/3.3k} v_low=0.9 a_ripple=0
 
 * VDDA up in 10 us, held to t_edge, then down to v_low in t_fall, with an

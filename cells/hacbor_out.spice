@@ -3,7 +3,7 @@
 * =============================================================================
 
 .subckt hacbor_out vdda vssa vcore vref cmp test force vbp vbpc vbn bias_ok
-+ vdda_ok rst_n hyst tm_rst_n
++ vdda_ok rst_n hyst tm_rst_n ref_sel bgr_ok follow ext_on ext_onb int_on int_onb
 
 * -----------------------------------------------------------------------------
 * comparator buffer
@@ -142,16 +142,46 @@ xsq2_pb vref_ok    ref_square vrok_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0
 xsq2_na vref_ok    ref_square vssa     vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsq2_nb vref_ok    pt_kick    vssa     vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ready_n = NAND(bias_ok, vref_ok, vdda_ok), NMOS widened for the stack of three
+* ready_n = NOT(bias_ok AND bgr_ok AND vdda_ok AND (ref_sel OR vref_ok))
+* NMOS widened for the stack of four
 xrdy_pa ready_n  bias_ok vdda     vdda sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
-xrdy_pb ready_n  vref_ok vdda     vdda sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xrdy_pb ready_n  bgr_ok  vdda     vdda sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
 xrdy_pc ready_n  vdda_ok vdda     vdda sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
-xrdy_na ready_n  bias_ok rdy_mid1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xrdy_nb rdy_mid1 vref_ok rdy_mid2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xrdy_nc rdy_mid2 vdda_ok vssa     vssa sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* series pair, doubled
+xrdy_pd rdy_pmid ref_sel vdda     vdda sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 ad=1.16  as=1.16  pd=8.58 ps=8.58
+xrdy_pe ready_n  vref_ok rdy_pmid vdda sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 ad=1.16  as=1.16  pd=8.58 ps=8.58
+xrdy_na ready_n  bias_ok rdy_mid1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xrdy_nb rdy_mid1 bgr_ok  rdy_mid2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xrdy_nc rdy_mid2 vdda_ok rdy_mid3 vssa sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xrdy_nd rdy_mid3 ref_sel vssa     vssa sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xrdy_ne rdy_mid3 vref_ok vssa     vssa sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
 * logic size
 xrdy_p  ready ready_n vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrdy_n  ready ready_n vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* -----------------------------------------------------------------------------
+* reference select
+* -----------------------------------------------------------------------------
+
+* ref_sel_n, logic size
+xrs_p   ref_sel_n ref_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrs_n   ref_sel_n ref_sel vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ext_on = NOR(follow, ref_sel), TG1, PMOS doubled for the series pair
+xex_pa  ex_mid  follow  vdda   vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xex_pb  ext_on  ref_sel ex_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xex_na  ext_on  follow  vssa   vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xex_nb  ext_on  ref_sel vssa   vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xexb_p  ext_onb ext_on  vdda   vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xexb_n  ext_onb ext_on  vssa   vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* int_on = NOR(follow, ref_sel_n), TG4
+xin_pa  in_mid  follow    vdda   vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin_pb  int_on  ref_sel_n in_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin_na  int_on  follow    vssa   vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin_nb  int_on  ref_sel_n vssa   vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinb_p  int_onb int_on    vdda   vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinb_n  int_onb int_on    vssa   vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * -----------------------------------------------------------------------------
 * exit blanking timer
@@ -306,6 +336,14 @@ cw_ref_square   ref_square   vssa 2f
 cw_vrok_mid     vrok_mid     vssa 2f
 cw_vref_ok      vref_ok      vssa 3f
 cw_ready_n      ready_n      vssa 6f
+cw_rdy_pmid     rdy_pmid     vssa 2f
+cw_ref_sel_n    ref_sel_n    vssa 4f
+cw_ex_mid       ex_mid       vssa 2f
+cw_ext_on       ext_on       vssa 3f
+cw_ext_onb      ext_onb      vssa 3f
+cw_in_mid       in_mid       vssa 2f
+cw_int_on       int_on       vssa 3f
+cw_int_onb      int_onb      vssa 3f
 cw_ready        ready        vssa 6f
 cw_test_n       test_n       vssa 3f
 cw_timer_reset  timer_reset  vssa 4f

@@ -3,7 +3,8 @@
 // =============================================================================
 // Real ports are plain `real` nets, which Icarus 13 accepts with -g2012. The
 // port force is an escaped identifier (\force ), because force is a Verilog
-// keyword. Connect it by name as .\force (signal) or by position.
+// keyword. Connect it by name as .\force (signal) or by position. REF_SEL
+// and REFOUT read as low when they are left open.
 `timescale 1ns/1ps
 
 module hacbor_model #(parameter PARAMS = "") (
@@ -14,6 +15,8 @@ module hacbor_model #(parameter PARAMS = "") (
     input  logic       follow,
     input  logic       \force ,
     input  logic [3:0] trim,
+    input  logic       ref_sel,
+    input  logic       refout,
     output real        pad,
     output logic       rst_n,
     output logic       tm_rst_n
@@ -33,6 +36,7 @@ module hacbor_model #(parameter PARAMS = "") (
     real vdda_fall_v   = 2.80;
     real vdda_rise_v   = 2.88;
     real vref_ok_v     = 0.889;
+    real vref_int_v    = 1.000;
 
     initial begin : load
         integer code;
@@ -93,6 +97,8 @@ module hacbor_model #(parameter PARAMS = "") (
                 vdda_rise_v = value;
             else if (name == "vref_ok_v")
                 vref_ok_v = value;
+            else if (name == "vref_int_v")
+                vref_int_v = value;
             else
                 $fatal(1, "hacbor_model: %s: unknown parameter %s", path, name);
         end
@@ -109,27 +115,34 @@ module hacbor_model #(parameter PARAMS = "") (
     // -------------------------------------------------------------------------
     // An unknown FORCE or TRIM reads as a trip, so an unknown never releases
     // the reset.
-    logic test_on, follow_on, force_on, trim_known;
+    logic test_on, follow_on, force_on, trim_known, internal, refout_on;
     logic vdda_ok, ready, latched_trip, hyst;
+    real  reference;
 
     assign test_on    = (test === 1'b1);
     assign follow_on  = test_on && (follow === 1'b1);
     assign force_on   = (\force !== 1'b0);
     assign trim_known = !$isunknown(trim);
-    assign ready      = vdda_ok && (vref > vref_ok_v);
+    assign internal   = (ref_sel === 1'b1);
+    assign refout_on  = test_on && !follow_on && (refout === 1'b1);
+    assign ready      = vdda_ok && (internal || vref > vref_ok_v);
+
+    // The comparator takes VREF_INT through its own switch when REF_SEL is
+    // high, else the VREF pin.
+    always @* reference = internal ? vref_int_v : vref;
 
     // -------------------------------------------------------------------------
     // VDDA monitor
     // -------------------------------------------------------------------------
-    // The trips are measured with VREF at 1.000 V and scale with VREF, since
-    // the monitor compares a tap of VDDA with it. Between the two trips the
+    // The trips are read from the monitor's block run on the bandgap, which
+    // it compares with a tap of VDDA in both modes. Between the two trips the
     // monitor keeps its state. always_latch runs at time zero, so a VDDA that
     // starts above the rising trip reads OK, and one that starts between the
     // trips reads not-OK.
     always_latch
-        if (vdda < vdda_fall_v * vref || $isunknown(vdda_ok))
-            vdda_ok = (vdda > vdda_rise_v * vref);
-        else if (vdda > vdda_rise_v * vref)
+        if (vdda < vdda_fall_v || $isunknown(vdda_ok))
+            vdda_ok = (vdda > vdda_rise_v);
+        else if (vdda > vdda_rise_v)
             vdda_ok = 1'b1;
 
     // -------------------------------------------------------------------------
@@ -145,7 +158,7 @@ module hacbor_model #(parameter PARAMS = "") (
 
     // always_comb runs once at time 0. A continuous assignment whose inputs
     // never change gave no event, and the delayed decision stayed unknown.
-    always_comb below = (tap + offset_v < vref);
+    always_comb below = (tap + offset_v < reference);
 
     // The delay is inertial, so a dip shorter than delay_ns is never decided.
     assign #(delay_ns) decided = below;
@@ -177,6 +190,8 @@ module hacbor_model #(parameter PARAMS = "") (
     assign rst_n    = !(latched_trip || force_on || !ready);
     assign tm_rst_n = ready && !latched_trip;
 
-    always @* pad = follow_on ? tap + offset_v : 0.0;
+    always @* pad = follow_on ? tap + offset_v
+                  : refout_on ? vref_int_v
+                  :             0.0;
 
 endmodule

@@ -37,8 +37,10 @@ VREF_FINE_BELOW_V = 0.016
 VREF_FINE_ABOVE_V = 0.0
 VREF_FINE_RATE = 40.0
 
-# The monitor's block bench, run on the same corner's netlist
+# The monitor's and the bandgap's block benches, run on the same corner's
+# netlist
 MONITOR_BENCH = ROOT / "benches" / "vmon_trip.sp"
+BANDGAP_BENCH = ROOT / "benches" / "bgr_dc.sp"
 
 # TEST falls with the core rail below the threshold and the latch held
 BLANK_CORE_V = 1.50
@@ -85,7 +87,7 @@ vfollow follow_cmd 0 pwl(0 {{test_0}} 30u {{test_0}} 30.01u {{follow_on}})
 vforce  force_cmd  0 dc {{force_on}}
 .end
 """
-DEFAULTS = dict(test_on=0, follow_on=0, t_test_on="28u", t_test_off=1,
+DEFAULTS = dict(ref_sel=0, test_on=0, follow_on=0, t_test_on="28u", t_test_off=1,
                 v_hi=1.70, v_lo=1.50, t_fall="40u",
                 vdda_0=0, vcore_0=0, test_0=0, force_on=0,
                 t_vdda=1, vdda_fall="1m", vdda_hold=1,
@@ -173,8 +175,8 @@ class Bench:
         released(wave, self.vdd, 44e-6, 45e-6, "before the step")
         return crossing(wave["time"], wave["rst_n"], self.vdd / 2, "fall", start=45e-6) - 45e-6
 
-    def falling_threshold(self, code):
-        bits = code_bits(code)
+    def falling_threshold(self, code, internal=False):
+        bits = dict(code_bits(code), ref_sel=int(internal))
         coarse = self.trip(dict(bits, v_hi=1.70, v_lo=1.50, t_fall="40u"), "85u")
         fine = self.trip(dict(bits, v_hi=coarse + 0.008, v_lo=coarse - 0.004, t_fall="120u"),
                          "165u")
@@ -257,13 +259,13 @@ def printed_once(text, name):
     pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.MULTILINE)
     found = pattern.findall(text)
     if not found:
-        raise MeasureError(f"monitor bench: {name} is not printed")
+        raise MeasureError(f"block bench: {name} is not printed")
     try:
         values = [float(value) for value in found]
     except ValueError:
-        raise MeasureError(f"monitor bench: {name} is not a number") from None
+        raise MeasureError(f"block bench: {name} is not a number") from None
     if any(abs(value - values[0]) > 1e-4 * abs(values[0]) for value in values):
-        raise MeasureError(f"monitor bench: {name} printed as {found}")
+        raise MeasureError(f"block bench: {name} printed as {found}")
     return values[0]
 
 
@@ -278,18 +280,36 @@ def monitor_levels(text):
     return falling, rising
 
 
-def monitor_trips(directory):
-    """The monitor's block bench on this corner's netlist, in batch ngspice."""
-    body = MONITOR_BENCH.read_text().split("\n", 1)[1]
-    deck = directory / "vmon_trip.sp"
-    deck.write_text(f"* monitor trips for the model\n.include {os.environ['SIGNOFF_HEADER']}\n"
+def block_bench(directory, bench, what):
+    """Output of a block bench on this corner's netlist, in batch ngspice."""
+    body = bench.read_text().split("\n", 1)[1]
+    deck = directory / bench.name
+    deck.write_text(f"* {what} for the model\n.include {os.environ['SIGNOFF_HEADER']}\n"
                     f".include {os.environ['SIGNOFF_NETLIST']}\n{body}")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory,
                             capture_output=True, text=True)
-    (directory / "vmon_trip.log").write_text(result.stdout + result.stderr)
+    (directory / f"{bench.stem}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise SimulationError(f"ngspice on the monitor bench returned {result.returncode}")
-    return monitor_levels(result.stdout)
+        raise SimulationError(f"ngspice on the {what} bench returned {result.returncode}")
+    return result.stdout
+
+
+def monitor_trips(directory):
+    return monitor_levels(block_bench(directory, MONITOR_BENCH, "monitor trips"))
+
+
+def bandgap_output(text):
+    """VREF_INT at the corner's own temperature, printed by the bandgap's bench."""
+    if "error" in text.lower():
+        raise MeasureError("the bandgap bench reported an error")
+    level = printed_once(text, "vref_corner_v")
+    if not 0.5 < level < 1.5:
+        raise MeasureError(f"VREF_INT reads {level} V")
+    return level
+
+
+def bandgap_level(directory):
+    return bandgap_output(block_bench(directory, BANDGAP_BENCH, "bandgap"))
 
 
 def blank_time(wave, vdd, hold, test_off):
@@ -318,10 +338,14 @@ def release_after_ready(wave, vdd, start):
 # The model with its outputs, and a linear segment of a piecewise-linear
 # source, shared by the benches below.
 MODEL_INSTANCE = r"""    logic rst_n, tm_rst_n;
+    logic ref_sel;
+
+    initial ref_sel = $test$plusargs("internal");
 
     hacbor_model #(.PARAMS("%(params)s")) dut (
         .vdda(vdda), .vcore(vcore), .vref(vref), .test(test), .follow(follow),
-        .\force (force_trip), .trim(trim), .pad(pad), .rst_n(rst_n), .tm_rst_n(tm_rst_n));
+        .\force (force_trip), .trim(trim), .ref_sel(ref_sel), .refout(1'b0), .pad(pad),
+        .rst_n(rst_n), .tm_rst_n(tm_rst_n));
 
     function automatic real segment(real t, real t0, real v0, real t1, real v1);
         return v0 + (v1 - v0) * (t - t0) / (t1 - t0);
@@ -447,13 +471,14 @@ def run_vvp(directory, binary, arguments=()):
     return result.stdout
 
 
-def model_threshold(directory, params_file, vdd, code=OFFSET_CODE):
+def model_threshold(directory, params_file, vdd, code=OFFSET_CODE, internal=False):
     binary = compile_bench(directory, "model_ramp",
                            RAMP_BENCH % dict(vref=VREF, params=params_file, vdd=vdd))
+    mode = ["+internal"] if internal else []
 
     def ramp(v_hi, v_lo, t_fall_ns):
         text = run_vvp(directory, binary, [f"+v_hi={v_hi:.7f}", f"+v_lo={v_lo:.7f}",
-                                           f"+t_fall_ns={t_fall_ns}", f"+code={code}"])
+                                           f"+t_fall_ns={t_fall_ns}", f"+code={code}", *mode])
         return model_params.figure(text, "fall_v")
 
     coarse = ramp(1.70, 1.50, 40000.0)
@@ -487,6 +512,7 @@ def measure(bench, directory):
     params["delay_us"] = bench.step_delay() * 1e6
     params["blank_us"] = bench.blanking() * 1e6
     params["vdda_fall_v"], params["vdda_rise_v"] = monitor_trips(directory)
+    params["vref_int_v"] = bandgap_level(directory)
     params["vref_ok_v"] = bench.vref_ok_trip()
 
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
@@ -507,6 +533,12 @@ def measure(bench, directory):
         figures[f"thr_err_code{code}_mv"] = f"{errors[code]:.3f}"
     _, worst = model_params.largest_magnitude(errors)
 
+    _, transistor_int = bench.falling_threshold(OFFSET_CODE, internal=True)
+    model_int = model_threshold(directory, params_file, bench.vdd, OFFSET_CODE, internal=True)
+    figures["model_thr_int_v"] = f"{model_int:.6f}"
+    figures["transistor_thr_int_v"] = f"{transistor_int:.6f}"
+    figures["thr_int_err_mv"] = f"{(model_int - transistor_int) * 1000:.3f}"
+
     transistor_release = bench.ready_release()
     model_release_s = model_release(directory, params_file, bench.vdd)
 
@@ -520,6 +552,7 @@ def measure(bench, directory):
         "vdda_fall_v": f"{params['vdda_fall_v']:.4f}",
         "vdda_rise_v": f"{params['vdda_rise_v']:.4f}",
         "vref_ok_v": f"{params['vref_ok_v']:.4f}",
+        "vref_int_v": f"{params['vref_int_v']:.5f}",
         "ratio_low_code8": f"{params['ratio_low_8']:.6f}",
         "ratio_high_code8": f"{params['ratio_high_8']:.6f}",
         "model_release_us": f"{model_release_s * 1e6:.4f}",

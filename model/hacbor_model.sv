@@ -129,7 +129,7 @@ module hacbor_model #(parameter PARAMS = "") (
 
     // The comparator takes VREF_INT through its own switch when REF_SEL is
     // high, else the VREF pin.
-    always @* reference = internal ? vref_int_v : vref;
+    always_comb reference = internal ? vref_int_v : vref;
 
     // -------------------------------------------------------------------------
     // VDDA monitor

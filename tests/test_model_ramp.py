@@ -150,6 +150,24 @@ def test_monitor_levels_missing_swapped_or_garbled_fails(text, message):
         model.monitor_levels(text)
 
 
+def test_bandgap_output_known_answer():
+    text = ("vref_27_v = 1.0012\nvref_corner_v       =  9.987654e-01\n"
+            "vref_corner_v = 0.998765\n")
+    assert model.bandgap_output(text) == pytest.approx(0.9987654, abs=1e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("vref_27_v = 1.0\n", "vref_corner_v is not printed"),
+    ("vref_corner_v = 1,00\n", "not a number"),
+    ("vref_corner_v = 0.4\n", "reads 0.4 V"),
+    ("vref_corner_v = 0.99\nvref_corner_v = 1.02\n", "printed as"),
+    ("error: BGR_OK never rose\nvref_corner_v = 1.0\n", "reported an error"),
+])
+def test_bandgap_output_missing_low_or_garbled_fails(text, message):
+    with pytest.raises(MeasureError, match=message):
+        model.bandgap_output(text)
+
+
 def test_blank_time_known_answer():
     wave = wave_of(vcore=[(0, 1.5), (40, 1.5)], test=logic(1.5, [30.0]),
                    rst_n=logic(VDD, [32.9]))

@@ -74,8 +74,9 @@ class Bench:
         print(f"reading code {code:2d}: {value:.5f} V", flush=True)
         return value
 
-    def falling_threshold(self, code, temp, vdd):
+    def falling_threshold(self, code, temp, vdd, extra=None):
         bits = {f"trim_b{bit}": (code >> bit) & 1 for bit in range(4)}
+        bits.update(extra or {})
         bits.update(vdd_run=vdd, test_on=0, v_hi=1.70, v_lo=1.50, t_fall="40u")
         coarse = self.trip(bits, temp, vdd, "85u")
         bits.update(v_hi=coarse + 0.008, v_lo=coarse - 0.004, t_fall="120u")

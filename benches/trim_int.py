@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+# =============================================================================
+# trim_int.py : comparator trim on the on-chip reference
+# =============================================================================
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure import MeasureError, average  # noqa: E402
+from trim import READ_TEMP, READ_VDDA, TRIP_V, Bench, run_session  # noqa: E402
+from trim_search import TEST_LEVEL_V, TrimError, comparator_search  # noqa: E402
+
+# VCORE is at 1.8 V until 35 us, reaches the test level at 40 us and holds
+RELEASED_FROM, RELEASED_TO = 33e-6, 35e-6
+ANSWER_FROM, ANSWER_TO = 50e-6, 55e-6
+
+
+def trial(bench, code):
+    """RST_N at the test level for one override code, True for a trip."""
+    params = {f"trim_b{bit}": (code >> bit) & 1 for bit in range(4)}
+    params.update(ref_sel=1, vdd_run=READ_VDDA, test_on=0,
+                  v_hi=TEST_LEVEL_V, v_lo=TEST_LEVEL_V, t_fall="10u")
+    wave = bench.run(params, READ_TEMP, "56u")
+    before = average(wave["time"], wave["rst_n"], RELEASED_FROM, RELEASED_TO)
+    if before < 0.9 * READ_VDDA:
+        raise MeasureError(f"code {code}: RST_N at {before:.3f} V before VCORE was lowered")
+    level = average(wave["time"], wave["rst_n"], ANSWER_FROM, ANSWER_TO)
+    if 0.1 * READ_VDDA < level < 0.9 * READ_VDDA:
+        raise MeasureError(f"code {code}: RST_N at {level:.3f} V is neither asserted nor released")
+    tripped = level < READ_VDDA / 2
+    print(f"trial code {code:2d}: {'trip' if tripped else 'no trip'}", flush=True)
+    return tripped
+
+
+def trim_and_measure(bench):
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    answers = {}
+
+    def ask(code):
+        answers[code] = trial(bench, code)
+        return answers[code]
+
+    code = comparator_search(ask)
+    bench_internal = {"ref_sel": 1}
+    coarse, fine = bench.falling_threshold(code, temp, vdd, bench_internal)
+    return {"trials": len(answers),
+            "code": code,
+            "coarse_v": f"{coarse:.6f}",
+            "fall_v": f"{fine:.6f}",
+            "err_mv": f"{(fine - TRIP_V) * 1000:.3f}"}
+
+
+if __name__ == "__main__":
+    sys.exit(run_session("trim_int", trim_and_measure))

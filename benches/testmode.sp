@@ -84,12 +84,12 @@ aincore [vcore tm_clk tm_dat tm_rst_n trim_pin3 trim_pin2 trim_pin1 trim_pin0]
 .model core_input adc_bridge(in_low=0.9 in_high=0.9)
 
 actl [vcore_up clk_in dat_in rst_n_in pin3_in pin2_in pin1_in pin0_in]
-+ [test_out follow_out force_out trim3_out trim2_out trim1_out trim0_out] null controller
++ [test_out follow_out force_out trim3_out trim2_out trim1_out trim0_out refout_out] null controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/hacbor_tmctl"]
 
 * An unknown output sits at 0.5 between the valid levels 0 and 1.
-aoutcore [test_out follow_out force_out trim3_out trim2_out trim1_out trim0_out]
-+ [test_bit follow_bit force_bit trim3_bit trim2_bit trim1_bit trim0_bit] core_output
+aoutcore [test_out follow_out force_out trim3_out trim2_out trim1_out trim0_out refout_out]
++ [test_bit follow_bit force_bit trim3_bit trim2_bit trim1_bit trim0_bit refout_bit] core_output
 .model core_output dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n)
 
 * Standard-cell drive: the bridge level times the core rail, through 1 kOhm.
@@ -167,7 +167,7 @@ alter @vtm_dat[pwl] = data
 * Run
 * -----------------------------------------------------------------------------
 save pad rst_n tm_rst_n half xdut.xout.enable
-+ test_bit follow_bit force_bit trim3_bit trim2_bit trim1_bit trim0_bit
++ test_bit follow_bit force_bit trim3_bit trim2_bit trim1_bit trim0_bit refout_bit
 tran 10n $&t_stop 0 50n
 
 * -----------------------------------------------------------------------------
@@ -181,7 +181,8 @@ meas tran trim3_0  find v(trim3_bit)  at=$&t_check
 meas tran trim2_0  find v(trim2_bit)  at=$&t_check
 meas tran trim1_0  find v(trim1_bit)  at=$&t_check
 meas tran trim0_0  find v(trim0_bit)  at=$&t_check
-let levels = vector(7)
+meas tran refout_0 find v(refout_bit) at=$&t_check
+let levels = vector(8)
 let levels[0] = test_0
 let levels[1] = follow_0
 let levels[2] = force_0
@@ -189,6 +190,7 @@ let levels[3] = trim3_0
 let levels[4] = trim2_0
 let levels[5] = trim1_0
 let levels[6] = trim0_0
+let levels[7] = refout_0
 let unknown = (abs(levels) gt 0.01) * (abs(levels - 1) gt 0.01)
 let unknown_count = mean(unknown) * length(unknown)
 if tm_up gt t_check
@@ -200,7 +202,7 @@ end
 * -----------------------------------------------------------------------------
 * Each output gets its own binary weight, so one figure holds the whole state.
 let state = v(test_bit) + 2 * v(follow_bit) + 4 * v(force_bit) + 8 * v(trim3_bit)
-+ + 16 * v(trim2_bit) + 32 * v(trim1_bit) + 64 * v(trim0_bit)
++ + 16 * v(trim2_bit) + 32 * v(trim1_bit) + 64 * v(trim0_bit) + 128 * v(refout_bit)
 let from_1000 = t_trim_0111 - 1u
 let from_0111 = t_raise - 1u
 meas tran reading_1000 avg v(pad) from=$&from_1000 to=$&t_trim_0111

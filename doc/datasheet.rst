@@ -425,6 +425,14 @@ Bit    Field     Effect
 3:0    CODE      override trim code
 =====  ========  ===========================================================
 
+With OVERRIDE clear the CODE bits carry commands. CODE bit 0 (word 81h)
+places VREF_INT on PAD in the on-chip reference mode. It is taken only while
+TEST is already set from an earlier word and never with FOLLOW, and it
+clears with TEST, on any word that does not carry it and on a controller
+reset. The reading is for characterisation and needs a meter of at least
+1 GOhm and a wait of ten time constants of VREF_INT's 450 kOhm source with
+the pad's load.
+
 Word 00h clears every field and returns the controller to idle on its eighth
 edge, so TM_CLK may stop after it. The reset latch then stays closed for a
 blanking time while the amplifier returns from the follower level. With

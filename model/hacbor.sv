@@ -12,7 +12,8 @@ module hacbor #(parameter PARAMS = "") (
     input  logic       tm_clk,
     input  logic       tm_dat,
     output real        pad,
-    output logic       rst_n
+    output logic       rst_n,
+    output logic       refout
 );
 
     localparam real SHIFTER_NS = 2.0;
@@ -38,6 +39,7 @@ module hacbor #(parameter PARAMS = "") (
         .test       (test),
         .follow     (follow),
         .force_trip (force_trip),
+        .refout     (refout),
         .trim       (trim)
     );
 

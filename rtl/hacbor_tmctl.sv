@@ -15,7 +15,10 @@
 //   4     OVERRIDE   TRIM follows CODE instead of TRIM_PIN
 //   3:0   CODE       override trim code
 //
-// Word 00h clears every field and returns to idle on its eighth edge.
+// With OVERRIDE clear the CODE bits name commands instead. CODE bit 0 with
+// TEST set and FOLLOW clear (word 81h) places VREF_INT on PAD (port refout),
+// taken only while TEST is already set. Word 00h clears every field and
+// returns to idle on its eighth edge.
 `timescale 1ns/1ps
 
 module hacbor_tmctl (
@@ -26,6 +29,7 @@ module hacbor_tmctl (
     output logic       test,
     output logic       follow,
     output logic       force_trip,
+    output logic       refout,
     output logic [3:0] trim
 );
 
@@ -55,6 +59,7 @@ module hacbor_tmctl (
             test       <= 1'b0;
             follow     <= 1'b0;
             force_trip <= 1'b0;
+            refout     <= 1'b0;
             override   <= 1'b0;
             code       <= '0;
         end else if (!armed) begin
@@ -72,10 +77,11 @@ module hacbor_tmctl (
             word_shift <= word[6:0];
             bit_count  <= bit_count + 3'd1;
 
-            // FOLLOW needs TEST from an earlier word, and clears with it
+            // FOLLOW and REFOUT need TEST from an earlier word, and clear with it
             if (bit_count == 3'd7) begin
                 test       <= word[7];
                 follow     <= word[7] & word[6] & test;
+                refout     <= word[7] & ~word[6] & ~word[4] & word[0] & test;
                 force_trip <= word[5];
                 override   <= word[4];
                 code       <= word[3:0];

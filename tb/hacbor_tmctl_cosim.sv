@@ -14,13 +14,15 @@ module hacbor_tmctl_cosim (
     output logic       test,
     output logic       follow,
     output logic       force_trip,
-    output logic [3:0] trim
+    output logic [3:0] trim,
+    output logic       refout
 );
 
     logic       controller_rst_n;
     logic       controller_test;
     logic       controller_follow;
     logic       controller_force;
+    logic       controller_refout;
     logic [3:0] controller_trim;
 
     // supply
@@ -37,6 +39,7 @@ module hacbor_tmctl_cosim (
         .test       (controller_test),
         .follow     (controller_follow),
         .force_trip (controller_force),
+        .refout     (controller_refout),
         .trim       (controller_trim)
     );
 
@@ -49,5 +52,6 @@ module hacbor_tmctl_cosim (
     assign follow     = vcore_up ? controller_follow : 1'b0;
     assign force_trip = vcore_up ? controller_force  : 1'b0;
     assign trim       = vcore_up ? controller_trim   : 4'b0000;
+    assign refout     = vcore_up ? controller_refout : 1'b0;
 
 endmodule

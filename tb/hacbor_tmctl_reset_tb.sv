@@ -15,8 +15,9 @@ module hacbor_tmctl_reset_tb;
     logic [3:0] trim_pin;
     real        pad;
     logic       rst_n;
+    logic       refout;
 
-    logic [8:0] unknown_bits;
+    logic [9:0] unknown_bits;
     integer     checks;
     integer     unknown_outputs;
 
@@ -29,7 +30,8 @@ module hacbor_tmctl_reset_tb;
         .tm_clk   (tm_clk),
         .tm_dat   (tm_dat),
         .pad      (pad),
-        .rst_n    (rst_n)
+        .rst_n    (rst_n),
+        .refout   (refout)
     );
 
     // -------------------------------------------------------------------------
@@ -38,10 +40,10 @@ module hacbor_tmctl_reset_tb;
     // The controller's outputs are nets of the top, the same in the RTL and
     // gate views. Each bit is counted once however often it is seen unknown.
     task automatic sample(input string what);
-        logic [8:0] outputs;
-        outputs = {dut.test, dut.follow, dut.force_trip, dut.trim, dut.tm_rst_n, rst_n};
+        logic [9:0] outputs;
+        outputs = {refout, dut.test, dut.follow, dut.force_trip, dut.trim, dut.tm_rst_n, rst_n};
         checks  = checks + 1;
-        for (int i = 0; i < 9; i++)
+        for (int i = 0; i < 10; i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
                 unknown_bits[i] = 1'b1;
                 $display("UNKNOWN at %t, %s: outputs %b", $realtime, what, outputs);
@@ -107,7 +109,7 @@ module hacbor_tmctl_reset_tb;
         end
 
         unknown_outputs = 0;
-        for (int i = 0; i < 9; i++)
+        for (int i = 0; i < 10; i++)
             unknown_outputs = unknown_outputs + unknown_bits[i];
         if (dut.tm_rst_n !== 1'b1 || rst_n !== 1'b1)
             unknown_outputs = unknown_outputs + 1;

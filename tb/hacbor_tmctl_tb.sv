@@ -18,6 +18,7 @@ module hacbor_tmctl_tb;
 
     real        pad;
     logic       rst_n;
+    logic       refout;
 
     logic       test;
     logic       follow;
@@ -41,7 +42,8 @@ module hacbor_tmctl_tb;
         .tm_clk   (tm_clk),
         .tm_dat   (tm_dat),
         .pad      (pad),
-        .rst_n    (rst_n)
+        .rst_n    (rst_n),
+        .refout   (refout)
     );
 
     // internal nets of the top, the same in the RTL and gate views
@@ -64,13 +66,20 @@ module hacbor_tmctl_tb;
     logic        watch_reset;
     integer      reset_pulses;
 
-    always @(test or follow or force_trip or trim)
+    always @(test or follow or force_trip or refout or trim)
         if (watch_outputs)
             output_changes = output_changes + 1;
 
     always @(negedge rst_n)
         if (watch_reset)
             reset_pulses = reset_pulses + 1;
+
+    // The amplifier output and VREF_INT must never share the pad.
+    always @(follow or refout)
+        if (follow === 1'b1 && refout === 1'b1) begin
+            failures = failures + 1;
+            $display("FAIL at %t: FOLLOW and REFOUT set together", $realtime);
+        end
 
     // -------------------------------------------------------------------------
     // Checks
@@ -85,7 +94,7 @@ module hacbor_tmctl_tb;
 
     task automatic expect_outputs(input logic test_value, input logic follow_value,
                                   input logic force_value, input logic [3:0] trim_value,
-                                  input string what);
+                                  input string what, input logic refout_value = 1'b0);
         check(test === test_value,
               $sformatf("%s: test %b, expected %b", what, test, test_value));
         check(follow === follow_value,
@@ -94,6 +103,8 @@ module hacbor_tmctl_tb;
               $sformatf("%s: force %b, expected %b", what, force_trip, force_value));
         check(trim === trim_value,
               $sformatf("%s: trim %b, expected %b", what, trim, trim_value));
+        check(refout === refout_value,
+              $sformatf("%s: refout %b, expected %b", what, refout, refout_value));
     endtask
 
     task automatic check_near(input real value, input real low, input real high,
@@ -185,9 +196,11 @@ module hacbor_tmctl_tb;
     logic        ref_test;
     logic        ref_follow;
     logic        ref_force;
+    logic        ref_refout;
     logic        ref_override;
     logic [3:0]  ref_code;
     integer      ref_arms;
+    integer      ref_refouts;
 
     task automatic ref_reset();
         ref_window   = '0;
@@ -198,6 +211,7 @@ module hacbor_tmctl_tb;
         ref_test     = 1'b0;
         ref_follow   = 1'b0;
         ref_force    = 1'b0;
+        ref_refout   = 1'b0;
         ref_override = 1'b0;
         ref_code     = '0;
     endtask
@@ -224,6 +238,9 @@ module hacbor_tmctl_tb;
             if (ref_bits == 8) begin
                 ref_bits     = 0;
                 ref_follow   = word[7] & word[6] & ref_test;
+                if ((word & 8'hD1) == 8'h81 && ref_test && !ref_refout)
+                    ref_refouts = ref_refouts + 1;
+                ref_refout   = (word & 8'hD1) == 8'h81 && ref_test;
                 ref_test     = word[7];
                 ref_force    = word[5];
                 ref_override = word[4];
@@ -239,7 +256,7 @@ module hacbor_tmctl_tb;
 
     task automatic compare_reference(input string what);
         expect_outputs(ref_test, ref_follow, ref_force,
-                       ref_override ? ref_code : trim_pin, what);
+                       ref_override ? ref_code : trim_pin, what, ref_refout);
     endtask
 
     // -------------------------------------------------------------------------
@@ -274,6 +291,7 @@ module hacbor_tmctl_tb;
         for (int i = 0; i < count; i++) begin
             case ($unsigned($random(random_seed)) % 4)
                 0:       word = 8'h00;
+                1:       word = ($random(random_seed) & 8'h2E) | 8'h81;
                 default: word = $random(random_seed);
             endcase
             random_send({8'h00, word}, 8);
@@ -379,6 +397,7 @@ module hacbor_tmctl_tb;
         random_arms    = 0;
         near_misses    = 0;
         ref_arms       = 0;
+        ref_refouts    = 0;
         compare_each_edge = 1'b0;
         ref_reset();
         $timeformat(-9, 0, " ns", 10);
@@ -556,6 +575,45 @@ module hacbor_tmctl_tb;
         send_word(8'h00);
         expect_outputs(1'b0, 1'b0, 1'b0, PIN_CODE, "00h clears the override");
 
+        // VREF_INT onto PAD, after TEST and never with FOLLOW
+        send_key();
+        send_word(8'h81);
+        expect_outputs(1'b1, 1'b0, 1'b0, PIN_CODE, "word 81h with TEST clear");
+        send_word(8'h81);
+        expect_outputs(1'b1, 1'b0, 1'b0, PIN_CODE, "word 81h with TEST set", 1'b1);
+        send_word(8'hC1);
+        expect_outputs(1'b1, 1'b1, 1'b0, PIN_CODE, "word C1h, FOLLOW with CODE bit 0");
+        send_word(8'h81);
+        expect_outputs(1'b1, 1'b0, 1'b0, PIN_CODE, "word 81h after FOLLOW", 1'b1);
+        send_word(8'h91);
+        expect_outputs(1'b1, 1'b0, 1'b0, 4'b0001, "word 91h, override code 0001b");
+        send_word(8'h81);
+        send_word(8'h80);
+        expect_outputs(1'b1, 1'b0, 1'b0, PIN_CODE, "word 80h after 81h");
+        send_word(8'h81);
+        send_word(8'h01);
+        expect_outputs(1'b0, 1'b0, 1'b0, PIN_CODE, "word 01h after 81h");
+        send_word(8'h81);
+        expect_outputs(1'b1, 1'b0, 1'b0, PIN_CODE, "word 81h after 01h");
+        send_word(8'h81);
+        expect_outputs(1'b1, 1'b0, 1'b0, PIN_CODE, "word 81h twice after 01h", 1'b1);
+        send_word(8'h00);
+        expect_outputs(1'b0, 1'b0, 1'b0, PIN_CODE, "00h after 81h");
+        send_word(8'h81);
+        send_word(8'h81);
+        expect_outputs(1'b0, 1'b0, 1'b0, PIN_CODE, "word 81h twice after 00h, without key");
+
+        // controller reset clears REFOUT
+        send_key();
+        send_word(8'h80);
+        send_word(8'h81);
+        expect_outputs(1'b1, 1'b0, 1'b0, PIN_CODE, "word 81h before a reset", 1'b1);
+        pulse_reset();
+        expect_outputs(1'b0, 1'b0, 1'b0, PIN_CODE, "controller reset after 81h");
+        send_word(8'h81);
+        send_word(8'h81);
+        expect_outputs(1'b0, 1'b0, 1'b0, PIN_CODE, "word 81h twice after a reset, without key");
+
         // follower readings over every override code at 1.620 V
         send_key();
         send_word(8'h80);
@@ -639,8 +697,8 @@ module hacbor_tmctl_tb;
         pulse_reset();
         random_stream();
         check(tm_rst_n === 1'b1, "random stream: TM_RST_N released at the end");
-        $display("random stream: %0d edges, %0d arms, %0d near misses",
-                 random_edges, random_arms, near_misses);
+        $display("random stream: %0d edges, %0d arms, %0d near misses, %0d REFOUT sets",
+                 random_edges, random_arms, near_misses, ref_refouts);
 
         $display("checks = %0d", checks);
         $display("arms = %0d", random_arms);

@@ -12,7 +12,18 @@ rvref   vref_src  vref   10k
 rfollow vcore_src follow 1k
 
 xls_follow vdda 0 follow follow_h follow_hb hacbor_ls
-xdut       vdda 0 vref inn out pad follow_h follow_hb hacbor_tsw
+xdut       vdda 0 vref vref_int inn out pad follow_h follow_hb ext_on ext_onb
++ int_on int_onb refout refoutb hacbor_tsw
+
+* reference gates open in follower mode, VREF_INT behind its 450 kOhm
+rext_on  ext_on   0    1k
+rext_onb ext_onb  vdda 1k
+rint_on  int_on   0    1k
+rint_onb int_onb  vdda 1k
+rrefout  refout   0    1k
+rrefoutb refoutb  vdda 1k
+vvref_int vref_int_src 0 dc 1.0
+rvref_int vref_int_src vref_int 450k
 
 * amplifier output, its input gate and the pad
 vout  out 0   dc 1.0

@@ -11,9 +11,9 @@ module hacbor #(parameter PARAMS = "") (
     input  logic [3:0] trim_pin,
     input  logic       tm_clk,
     input  logic       tm_dat,
+    input  logic       ref_sel,
     output real        pad,
-    output logic       rst_n,
-    output logic       refout
+    output logic       rst_n
 );
 
     localparam real SHIFTER_NS = 2.0;
@@ -21,6 +21,7 @@ module hacbor #(parameter PARAMS = "") (
     logic       test;
     logic       follow;
     logic       force_trip;
+    logic       refout;
     logic [3:0] trim;
     logic       tm_rst_n;
     logic       controller_rst_n;
@@ -51,6 +52,8 @@ module hacbor #(parameter PARAMS = "") (
         .follow   (follow),
         .\force   (force_trip),
         .trim     (trim),
+        .ref_sel  (ref_sel),
+        .refout   (refout),
         .pad      (pad_model),
         .rst_n    (rst_n),
         .tm_rst_n (tm_rst_n)

@@ -30,9 +30,11 @@ module hacbor_tmctl_reset_tb;
         .tm_clk   (tm_clk),
         .tm_dat   (tm_dat),
         .pad      (pad),
-        .rst_n    (rst_n),
-        .refout   (refout)
+        .ref_sel  (1'b0),
+        .rst_n    (rst_n)
     );
+
+    assign refout = dut.refout;
 
     // -------------------------------------------------------------------------
     // Sampling

@@ -42,14 +42,15 @@ module hacbor_tmctl_tb;
         .tm_clk   (tm_clk),
         .tm_dat   (tm_dat),
         .pad      (pad),
-        .rst_n    (rst_n),
-        .refout   (refout)
+        .ref_sel  (1'b0),
+        .rst_n    (rst_n)
     );
 
     // internal nets of the top, the same in the RTL and gate views
     assign test             = dut.test;
     assign follow           = dut.follow;
     assign force_trip       = dut.force_trip;
+    assign refout           = dut.refout;
     assign trim             = dut.trim;
     assign tm_rst_n         = dut.tm_rst_n;
     assign controller_rst_n = dut.controller_rst_n;

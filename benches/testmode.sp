@@ -1,4 +1,5 @@
-* testmode : key, follower readings and exit through the controller in d_cosim
+* testmode : key, follower readings, VREF_INT on PAD and exit through the
+* controller in d_cosim
 
 .include cells/hacbor_core.spice
 
@@ -9,8 +10,10 @@
 * follower output creeps some 30 uV, with a time constant of about 2 us, after
 * the rail is lowered, so the first reading comes 10 us after the rail reaches
 * 1.620 V. A code change settles within 2 us at every corner, and each word is
-* read 5 us after it. The exit blanking lasts 1.8 to 5.1 us over the corners,
-* so the step comes 8 us after word 00h.
+* read 5 us after it. Word 81h swaps FOLLOW for REFOUT, and PAD is read after
+* ten time constants of VREF_INT's source with the pad and the meter, about
+* 25 us. The exit blanking lasts 1.8 to 5.1 us over the corners, so the step
+* comes 8 us after word 00h. The run is made with REF_SEL low and high.
 .param settle      = 5u
 .param t_check     = 27u
 .param t_key       = 28u
@@ -18,7 +21,8 @@
 .param t_trim_1000 = {t_lower + 6.2u}
 .param t_trim_0111 = {t_trim_1000 + 0.8u + settle}
 .param t_raise     = {t_trim_0111 + 0.8u + settle}
-.param t_exit      = {t_raise + 2u}
+.param t_refout    = {t_raise + 2u}
+.param t_exit      = {t_refout + 0.8u + 30u}
 .param t_step      = {t_exit + 0.8u + 8u}
 .param t_stop      = {t_step + 5u}
 
@@ -27,6 +31,7 @@
 .csparam t_trim_1000 = {t_trim_1000}
 .csparam t_trim_0111 = {t_trim_0111}
 .csparam t_raise     = {t_raise}
+.csparam t_refout    = {t_refout}
 .csparam t_exit      = {t_exit}
 .csparam t_step      = {t_step}
 .csparam t_stop      = {t_stop}
@@ -35,18 +40,23 @@
 * Monitor and supplies
 * -----------------------------------------------------------------------------
 xdut vdda 0 vcore vref test follow force trim0 trim1 trim2 trim3 pad rst_n tm_rst_n
-+ hacbor_core
++ ref_sel refout hacbor_core
 
 vvdda  vdda      0 pwl(0 0 10u {vdd})
 vvcore vcore_src 0 pwl(0 0 15u 0 25u 1.8 {t_lower} 1.8 {t_lower + 2u} 1.62
 + {t_raise} 1.62 {t_raise + 1u} 1.8 {t_exit + 1.8u} 1.8 {t_exit + 2.8u} 1.70
 + {t_step} 1.70 {t_step + 10n} 1.55)
-vvref  vref_src  0 dc 1.0
+* A board that straps REF_SEL high ties VREF to VSSA.
+vvref  vref_src  0 dc {1.0 - ref_sel}
+bref_sel ref_sel_drv 0 v = {ref_sel} * v(vdda)
+rref_sel ref_sel_drv ref_sel 1k
 vhalf  half      0 dc {vdd/2}
 rvcore vcore_src vcore 10
 rvref  vref_src  vref  10k
 
+* pad and a 1 GOhm meter
 cpad pad      0 5p
+rpad pad      0 1G
 crst rst_n    0 1p
 ctm  tm_rst_n 0 20f
 
@@ -100,6 +110,7 @@ btrim3  trim3_drv  0 v = v(vcore_src) * v(trim3_bit)
 btrim2  trim2_drv  0 v = v(vcore_src) * v(trim2_bit)
 btrim1  trim1_drv  0 v = v(vcore_src) * v(trim1_bit)
 btrim0  trim0_drv  0 v = v(vcore_src) * v(trim0_bit)
+brefout refout_drv 0 v = v(vcore_src) * v(refout_bit)
 rtest   test_drv   test   1k
 rfollow follow_drv follow 1k
 rforce  force_drv  force  1k
@@ -107,6 +118,7 @@ rtrim3  trim3_drv  trim3  1k
 rtrim2  trim2_drv  trim2  1k
 rtrim1  trim1_drv  trim1  1k
 rtrim0  trim0_drv  trim0  1k
+rrefout refout_drv refout 1k
 
 .control
 set num_threads=1
@@ -114,20 +126,22 @@ set num_threads=1
 * -----------------------------------------------------------------------------
 * Tester words
 * -----------------------------------------------------------------------------
-* key 5A69h, 80h and C0h in one burst, then D8h, D7h and 00h, MSB first.
-* Data changes on the falling edge of TM_CLK and is taken on the rising edge.
-compose words values 90 105 128 192 216 215 0
-let starts = vector(7)
+* key 5A69h, 80h and C0h in one burst, then D8h, D7h, 81h and 00h, MSB
+* first. Data changes on the falling edge of TM_CLK and is taken on the rising
+* edge.
+compose words values 90 105 128 192 216 215 129 0
+let starts = vector(8)
 let starts[0] = t_key
 let starts[1] = t_key + 0.8u
 let starts[2] = t_key + 1.6u
 let starts[3] = t_key + 2.4u
 let starts[4] = t_trim_1000
 let starts[5] = t_trim_0111
-let starts[6] = t_exit
+let starts[6] = t_refout
+let starts[7] = t_exit
 
-let clock = vector(2 + 7 * 8 * 8)
-let data  = vector(2 + 7 * 8 * 4)
+let clock = vector(2 + 8 * 8 * 8)
+let data  = vector(2 + 8 * 8 * 4)
 let clock[0] = 0
 let clock[1] = 0
 let data[0]  = 0
@@ -136,7 +150,7 @@ let c = 2
 let d = 2
 let level = 0
 let w = 0
-while w lt 7
+while w lt 8
   let b = 0
   while b lt 8
     let edge = starts[w] + b * 100n
@@ -166,7 +180,7 @@ alter @vtm_dat[pwl] = data
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-save pad rst_n tm_rst_n half xdut.xout.enable
+save pad rst_n tm_rst_n half xdut.xout.enable xdut.vref_int
 + test_bit follow_bit force_bit trim3_bit trim2_bit trim1_bit trim0_bit refout_bit
 tran 10n $&t_stop 0 50n
 
@@ -222,6 +236,21 @@ end
 let step = (reading_0111 - reading_1000) * 1000
 
 * -----------------------------------------------------------------------------
+* VREF_INT on PAD
+* -----------------------------------------------------------------------------
+* VREF_INT is read at its own node while TG5 is still open, and PAD in the
+* last microsecond before word 00h.
+let open_from = t_refout - 1u
+let pad_from  = t_exit - 1u
+meas tran vref_int_open avg v(xdut.vref_int) from=$&open_from to=$&t_refout
+meas tran refout_pad    avg v(pad) from=$&pad_from to=$&t_exit
+meas tran state_refout  find state at=$&t_exit
+if abs(state_refout - 137) gt 0.01
+  echo "Error: TEST and REFOUT with the pin code 1000b were not set for the VREF_INT reading"
+end
+let refout_err = (refout_pad - vref_int_open) * 1000
+
+* -----------------------------------------------------------------------------
 * Exit and step
 * -----------------------------------------------------------------------------
 meas tran test_off  when v(test_bit)=0.5 fall=1 from=$&t_exit
@@ -245,6 +274,9 @@ echo "unknown_before_key = $&unknown_count"
 echo "reading_1000_v = $&reading_1000"
 echo "reading_0111_v = $&reading_0111"
 echo "step_mv = $&step"
+echo "vref_int_v = $&vref_int_open"
+echo "refout_pad_v = $&refout_pad"
+echo "refout_err_mv = $&refout_err"
 echo "exit_blanking_us = $&blanking"
 echo "exit_delay_us = $&delay"
 .endc

@@ -76,9 +76,9 @@ model-sweep:
 
 # headroom and crossed corners, outside CI
 CROSSINGS := crossings/hacbor_crossings.toml
-CORNERS   := tt ss_cold ff_hot ss_cold_hi ff_hot_lo ss_cold_rlo ff_hot_rhi
+CORNERS   := tt ss_cold ff_hot ss_cold_hi ff_hot_lo ss_cold_rlo ff_hot_rhi ss_hot_rlo
 BLOCK_BENCHES := startup follower resp hyst_switch divider_steps review_vref_ok \
-                 supply_step vdda_dip vdda_decay tsw_ron vmon_trip
+                 supply_step vdda_dip vdda_decay tsw_ron vmon_trip ramp_fast
 margins:
 	@for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CROSSINGS) margins --corner $$corner --schematic \

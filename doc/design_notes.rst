@@ -197,6 +197,116 @@ The bias and amplifier currents move 0.15 and 0.26% at tt, 0.18 and 0.33%
 at ss_cold and 0.13 and 0.23% at ff_hot for a 100 mV drop of VDDA (bench
 ``supply_step``).
 
+3.9 Tail cascode at ss, 125 C and 3.0 V
+---------------------------------------
+With res and cap low at ss, 125 C and 3.0 V (crossing ss_hot_rlo) the drop
+reaches 634 mV and the tail cascode reads -13 mV, while the tail source
+keeps 320 mV. The sum of the two margins is VDDA less the tail node and the
+two saturation voltages, so the drop only moves headroom between them. The
+drop must shrink by at least 113 mV at that corner and by no more than about
+10 mV at ss_cold and sf_cold_rhi, where the tail source keeps 120 and 110 mV.
+A drop proportional to the beta-multiplier voltage cannot do both, because
+it grows 2.6 times from ss_cold to ss_hot_rlo.
+
+The attempts are given below, each run with the commands of ``make
+margins`` at the nine corners of ``crossings/hacbor_crossings.toml``
+(schematic, on the tree of commit 1e7881f with the change applied, not
+kept). Every other device stays above 100 mV in all of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 22
+
+   * - Change
+     - ss_hot_rlo cascode (mV)
+     - ss_cold tail source (mV)
+     - sf_cold_rhi tail source (mV)
+     - ss_cold_rlo tail source (mV)
+     - Result
+   * - tail cascode units L=1 to L=2
+     - 18
+     - 78
+     - 71
+     - 95
+     - Undone. The cascode gains 31 mV and the source loses 42 to 89 mV.
+   * - drop of 11 units (2.75R) instead of 12
+     - 29
+     - 104
+     - 96
+     - 126
+     - Undone. sf_cold_rhi falls below 100 mV first.
+   * - PMOS clamp across the drop, six W=40 L=0.5 units, own well on VBP
+     - 83
+     - 120
+     - 110
+     - 145
+     - Undone. Cold corners unchanged, hot drop 516 mV, still short.
+
+The clamp is a diode-connected thick-oxide PMOS from VBP to VBPC. It stays
+off at the cold corners, where the drop is far below its threshold, and at
+125 C takes part of the reference current, so the drop grows less with
+temperature. Twelve such units (W=480 in all) read 105 mV at ss_hot_rlo,
+120 mV at ss_cold, 110 mV at sf_cold_rhi and 161 mV at ff_hot_lo (the
+worst device of each, same method, four corners only). It adds 240 um2 of
+gate in its own n-well to the drawn bias and was not drawn, so its layout,
+start-up, supply rejection and mismatch are not checked, and the case stays
+listed in signoff/pending. The other margins of the three attempts are
+given below (worst device, mV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 8 8 8 8 8 8 8
+
+   * - Change
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_hi
+     - ff_hot_lo
+     - ss_cold_rlo
+     - ff_hot_rhi
+     - sf_cold_rhi
+   * - none (commit 1e7881f)
+     - 183
+     - 120
+     - 296
+     - 124
+     - 131
+     - 145
+     - 241
+     - 110
+   * - tail cascode L=2
+     - 123
+     - 78
+     - 208
+     - 82
+     - 165
+     - 95
+     - 169
+     - 71
+   * - drop of 11 units
+     - 160
+     - 104
+     - 260
+     - 109
+     - 168
+     - 126
+     - 212
+     - 96
+   * - clamp, six units
+     - 183
+     - 120
+     - 187
+     - 124
+     - 184
+     - 145
+     - 184
+     - 110
+
+A tail cascode of L=0.5 was also read at four corners and went the other
+way (-70 mV at ss_hot_rlo), since velocity saturation lowers its VDSAT less
+than its gate voltage.
+
 4 Output stage
 ==============
 
@@ -526,6 +636,108 @@ showed the monitor's trip rows holding 16 samples at tt alone, since a row
 with ``samples`` and no ``corners`` samples only the typical corner; the
 three rows now name all three corners.
 
+6.8 Step bound across latch edges
+---------------------------------
+At ss, 125 C and 3.0 V with res and cap low, ``ramp_fast`` with Gear steps
+of up to 20 ns was seen to read RST_N at 3.0 V for 1.2 us with VCORE at 0 V
+as READY rose, and below 5 mV with steps of at most 1 ns. On the tree of
+commit 1e7881f the same run read 4.6 mV at 20, 50, 100 and 200 ns, so the
+flip does not follow the step size in any simple way. ``ramp_fast`` and
+``resp`` now hold the step to 1 ns over the whole run, which covers READY's
+rise during the VDDA ramp and the trip. Their figures at ss_hot_rlo (bench
+by ``signoff sim crossings/hacbor_crossings.toml BENCH --corner ss_hot_rlo
+--schematic``) are given below, the 1 ns column at commit 25f5ddb and the
+others from copies of the same deck with only the step changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Figure (bench)
+     - 20 ns
+     - 1 ns
+     - 0.1 ns
+   * - highest RST_N below 1.5 V (ramp_fast), mV
+     - 4.589
+     - 4.649
+     - 4.656
+   * - release time (ramp_fast), us
+     - 9.493
+     - 9.498
+     - 9.502
+   * - VCORE at release (ramp_fast), V
+     - 1.7087
+     - 1.7096
+     - 1.7103
+   * - assertion delay (resp), us
+     - 0.2221
+     - 0.2158
+     - 0.2214
+   * - RST_N before the step (resp), V
+     - 3.000
+     - 3.000
+     - 3.000
+
+The latch holds at every step. The delay of ``resp`` moves by 6 ns between
+steps, against a limit of 1.5 us. At 1 ns a run of ``ramp_fast`` takes 79
+to 103 s of CPU and one of ``resp`` 131 to 159 s, against 5 s before.
+
+The benches of ``signoff/hacbor.toml`` that read the latch, RST_N or
+TM_RST_N across an edge are given below with the step they run at.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 44 26
+
+   * - Bench
+     - Edges the latch sees
+     - Largest step
+   * - ramp_fast, resp
+     - READY's rise, the trip
+     - 1 ns
+   * - ripple
+     - READY's rise, 100 MHz ripple at the threshold
+     - 1 ns
+   * - vdda_dip
+     - READY's fall and return
+     - 5 ns (Gear)
+   * - thr, hyst, psrr, review_lag
+     - READY's rise, the trip and release on slow VCORE ramps
+     - 20 to 100 ns
+   * - ramp_slow, supply
+     - READY's rise, the release
+     - 100 to 500 ns
+   * - review_latch_state, review_tm_exit, review_tm_exit_near, review_force
+     - latch preset, TEST and FORCE edges
+     - 20 ns
+   * - review_power_order, review_vref_absent, review_vref_late, review_vref_ok
+     - VDDA, VREF and VCORE in either order
+     - 50 to 500 ns
+   * - vdda_decay, vmon_core
+     - READY's fall on VDDA decays, steps and ripple
+     - 10 to 50 ns
+   * - testmode
+     - TEST edges, the word 00h
+     - 50 ns
+   * - model
+     - READY's return after the VDDA dip
+     - 20 ns (Gear)
+
+Only the first three rows are bounded to 1 ns. A whole-run step of 1 ns
+does not fit the 4 CPU minutes of a run in the benches of 80 us or more,
+and a breakpoint comb (a PULSE source of equal levels with a pulse count,
+which ngspice honours) costs about four steps a nanosecond inside its
+window, so those benches need windows placed on their own edges. Note 4.5
+speaks of a 5 ns maximum step for the block benches, but the decks of the
+review benches give 20 ns.
+
+The benches below see no latch edge: ``startup`` and ``ready_startup`` read
+the bias and the readiness loop, ``follower``, ``trim`` and
+``follower_steps`` read the amplifier in follower mode, ``divider_steps``
+and ``supply_step`` read operating points, ``vmon_trip`` reads VDDA_OK of
+the monitor's own comparator, and ``logic`` and ``flow`` hold no analog
+circuit.
+
 7 Crossed corners
 =================
 
@@ -713,7 +925,12 @@ the VDDA monitor: READY now falls at a VDDA of 2.783 V there, and TM_RST_N
 reads 0.009 V. The margins row of ``make margins`` at the two corners added
 by the review of the Sooch stack reads -13 mV at ss_hot_rlo and 110 mV at
 sf_cold_rhi (design review S1 and S2), and the monitor leaves the
-amplifier's tail as it was, so the first stays listed.
+amplifier's tail as it was, so the first stays listed (3.9).
+
+``make crossings`` now runs ss_hot_rlo as an eighth corner and
+``ramp_fast`` as a block bench, with its three rows copied into
+``crossings/hacbor_crossings.toml``. At commit 25f5ddb ramp_fast reads
+9.498 us, 1.7096 V and 4.6 mV there (6.8).
 
 8 Controller and flow
 =====================

@@ -207,7 +207,10 @@ fa48126, with the drawing, the unit tests and all six configurations, took
 46.2 CPU minutes and 10.0 minutes on 8 cores, and every configuration ended
 in SIGNOFF PASS (87 of 87 rows and 5 of 5 faults in signoff/hacbor.toml).
 Against commit b561087 the new benches are vmon_trip, vmon_core and
-vdda_decay, whose decays came out of vdda_dip.
+vdda_decay, whose decays came out of vdda_dip. Since commit 25f5ddb
+ramp_fast and resp hold a 1 ns step, and a run of each takes 93 and 103 s
+of CPU (ramp_fast at ss_cold and ff_hot) and 131, 149 and 159 s (resp at
+tt, ss_cold and ff_hot), in place of the times below.
 
 | Bench | Runs | Time (s) |
 |---|---|---|

@@ -22,8 +22,8 @@ option method=gear
 save rst_n vcore half
 
 * The hold latch can flip between two long steps as READY rises, so the step
-* is held to 1 ns over the whole ramp.
-tran 2n 45u 0 1n
+* is held to 5 ns over the whole ramp.
+tran 2n 45u 0 5n
 meas tran t_15 when v(vcore)=1.5 rise=1
 meas tran held max v(rst_n) from=0 to=$&t_15
 meas tran t_release when v(rst_n)=v(half) rise=1 from=20u

@@ -20,8 +20,8 @@ set num_threads=1
 save rst_n vcore half xdut.xamp.stage1
 
 * The hold latch sees READY rise and the trip, and can flip between two long
-* steps, so the step is held to 1 ns over the whole run.
-tran 1n 55u 0 1n
+* steps, so the step is held to 5 ns over the whole run.
+tran 1n 55u 0 5n
 meas tran held_hi min v(rst_n) from=45u to=50u
 meas tran t_assert when v(rst_n)=v(half) fall=1 from=50u
 meas tran stage1_low min v(xdut.xamp.stage1) from=45u to=55u

@@ -18,7 +18,9 @@ vhalf   half       0 dc {vdd/2}
 set num_threads=1
 save rst_n half
 
-tran 5n 65u 0 20n
+* The hold latch sees READY's rise and the FORCE edges, so the step is
+* held to 5 ns over the whole run.
+tran 5n 65u 0 5n
 meas tran before min v(rst_n) from=45u to=50u
 meas tran forced max v(rst_n) from=50.5u to=55u
 meas tran t_back when v(rst_n)=v(half) rise=1 from=55u

@@ -22,8 +22,11 @@ vhalf   half       0 dc {vdd/2}
 set num_threads=1
 save rst_n half xdut.bias_ok xdut.xout.q
 
+* The hold latch sees READY's rise from its preset state, so every run
+* holds the step to 5 ns.
+
 * core rail at 1.5 V, latch preset released
-tran 5n 40u 0 20n uic
+tran 5n 40u 0 5n uic
 meas tran held_released max v(rst_n) from=0 to=40u
 echo "preset_released_held_v = $&held_released"
 
@@ -31,7 +34,7 @@ echo "preset_released_held_v = $&held_released"
 alterparam q_start = 1.2
 alterparam qb_start = 0
 reset
-tran 5n 40u 0 20n uic
+tran 5n 40u 0 5n uic
 meas tran held_tripped max v(rst_n) from=0 to=40u
 echo "preset_tripped_held_v = $&held_tripped"
 
@@ -40,7 +43,7 @@ alterparam q_start = 0
 alterparam qb_start = 1.2
 alterparam v_rest = 1.8
 reset
-tran 5n 40u 0 20n uic
+tran 5n 40u 0 5n uic
 meas tran t_ready when v(xdut.bias_ok)=v(half) rise=1
 meas tran t_release when v(rst_n)=v(half) rise=1
 let wait = (t_release - t_ready) * 1e6

@@ -20,7 +20,9 @@ vhalf   half       0 dc {vdd/2}
 set num_threads=1
 save rst_n vcore half pad
 
-tran 5n 80u 0 20n
+* The hold latch sees READY's rise, the TEST and FOLLOW edges and the step, so the step is
+* held to 5 ns over the whole run.
+tran 5n 80u 0 5n
 meas tran pad_v avg v(pad) from=55u to=60u
 meas tran exit_min min v(rst_n) from=35u to=72u
 meas tran t_assert when v(rst_n)=v(half) fall=1 from=75u

@@ -20,7 +20,10 @@ vforce  force_cmd  0 dc 0
 set num_threads=1
 save rst_n xdut.cmp
 
-tran 5n 80u 0 20n
+* The hold latch sees READY's rise and the TEST and FOLLOW edges, so every run
+* holds the step to 5 ns.
+
+tran 5n 80u 0 5n
 meas tran exit_min min v(rst_n) from=60u to=80u
 meas tran cmp_at_open find v(xdut.cmp) at=63u
 echo "exit_rst_min_v = $&exit_min"
@@ -28,7 +31,7 @@ echo "cmp_3us_v = $&cmp_at_open"
 
 alterparam v_exit = 1.64
 reset
-tran 5n 80u 0 20n
+tran 5n 80u 0 5n
 meas tran exit_min_164 min v(rst_n) from=60u to=80u
 echo "exit_164_rst_min_v = $&exit_min_164"
 .endc

@@ -18,7 +18,9 @@ vforce  force_cmd  0 dc 0
 set num_threads=1
 save vvdda#branch vvcore#branch rst_n
 
-tran 10n 60u 0 100n
+* The hold latch sees READY's rise and the release, so the step is
+* held to 5 ns over the whole run.
+tran 5n 60u 0 5n
 meas tran idda avg i(vvdda) from=50u to=60u
 meas tran icore avg i(vvcore) from=50u to=60u
 meas tran rst_v min v(rst_n) from=50u to=60u

@@ -643,7 +643,7 @@ of up to 20 ns was seen to read RST_N at 3.0 V for 1.2 us with VCORE at 0 V
 as READY rose, and below 5 mV with steps of at most 1 ns. On the tree of
 commit 1e7881f the same run read 4.6 mV at 20, 50, 100 and 200 ns, so the
 flip does not follow the step size in any simple way. ``ramp_fast`` and
-``resp`` now hold the step to 1 ns over the whole run, which covers READY's
+``resp`` then held the step to 1 ns over the whole run, which covers READY's
 rise during the VDDA ramp and the trip. Their figures at ss_hot_rlo (bench
 by ``signoff sim crossings/hacbor_crossings.toml BENCH --corner ss_hot_rlo
 --schematic``) are given below, the 1 ns column at commit 25f5ddb and the
@@ -692,9 +692,9 @@ TM_RST_N across an edge are given below with the step they run at.
    * - Bench
      - Edges the latch sees
      - Largest step
-   * - ramp_fast, resp
+   * - ramp_fast, resp, supply
      - READY's rise, the trip
-     - 1 ns
+     - 5 ns
    * - ripple
      - READY's rise, 100 MHz ripple at the threshold
      - 1 ns
@@ -704,12 +704,12 @@ TM_RST_N across an edge are given below with the step they run at.
    * - thr, hyst, psrr, review_lag
      - READY's rise, the trip and release on slow VCORE ramps
      - 20 to 100 ns
-   * - ramp_slow, supply
+   * - ramp_slow
      - READY's rise, the release
-     - 100 to 500 ns
+     - 500 ns
    * - review_latch_state, review_tm_exit, review_tm_exit_near, review_force
      - latch preset, TEST and FORCE edges
-     - 20 ns
+     - 5 ns
    * - review_power_order, review_vref_absent, review_vref_late, review_vref_ok
      - VDDA, VREF and VCORE in either order
      - 50 to 500 ns
@@ -723,13 +723,59 @@ TM_RST_N across an edge are given below with the step they run at.
      - READY's return after the VDDA dip
      - 20 ns (Gear)
 
-Only the first three rows are bounded to 1 ns. A whole-run step of 1 ns
-does not fit the 4 CPU minutes of a run in the benches of 80 us or more,
-and a breakpoint comb (a PULSE source of equal levels with a pulse count,
-which ngspice honours) costs about four steps a nanosecond inside its
-window, so those benches need windows placed on their own edges. Note 4.5
-speaks of a 5 ns maximum step for the block benches, but the decks of the
-review benches give 20 ns.
+A breakpoint comb (a PULSE source of equal levels with a pulse count, which
+ngspice honours only inside its window) cuts the step and the order after
+each breakpoint and costs about four steps for each gap. A comb of 2 ns on
+READY's rise, the end of the blanking and the release made ``ramp_fast`` at
+ss_hot_rlo take 138 s of CPU, of which a first run at a 100 ns limit to find
+READY took 65 s, so windows save nothing in these benches. Gear at a 100 ns
+limit is slower than at 5 ns on this circuit (65 s against 42 s for
+``ramp_fast``). ``ramp_fast``, ``resp``, ``supply`` and the four review
+benches of the latch preset, TEST and FORCE edges therefore hold the step to
+5 ns over the whole run. The other rows of the table above are still open.
+
+The figures at ss_hot_rlo at 5 ns and with the step divided by ten are given
+below. The 5 ns column of ``resp`` is at commit 88dfe4d, and that of
+``ramp_fast`` from a copy of its 1 ns deck with only the step changed. A run at 0.5 ns over the whole
+ramp does not fit in 4 CPU minutes, so the last column keeps 5 ns elsewhere
+and holds 0.5 ns by combs from 1 us before to 1 us after READY's rise and
+the end of the blanking, over the rising rail from 23 to 25.5 us, and from
+49.9 to 50.7 us around the step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 17 17 16
+
+   * - Figure (bench)
+     - 5 ns
+     - 0.5 ns near edges
+     - Change
+   * - assertion delay (resp), us
+     - 0.2117
+     - 0.2211
+     - 4.4 %
+   * - RST_N before the step (resp), V
+     - 3.000
+     - 3.000
+     - 0
+   * - highest RST_N below 1.5 V (ramp_fast), mV
+     - 4.58
+     - not run
+     - 
+   * - release time (ramp_fast), us
+     - 9.502
+     - not run
+     - 
+   * - VCORE at release (ramp_fast), V
+     - 1.7102
+     - not run
+     - 
+
+The latch holds in every run. The assertion delay of ``resp`` moves by
+9 ns, against a limit of 1.5 us, and lies within the 0.2158 to 0.2221 us of
+the 1 ns, 20 ns and 0.1 ns runs above, so the figure itself carries about
+10 ns of step noise. The ramp_fast figures at 5 ns lie within 1.5 % of those
+at 1 ns and 0.1 ns above.
 
 The benches below see no latch edge: ``startup`` and ``ready_startup`` read
 the bias and the readiness loop, ``follower``, ``trim`` and

@@ -207,10 +207,11 @@ fa48126, with the drawing, the unit tests and all six configurations, took
 46.2 CPU minutes and 10.0 minutes on 8 cores, and every configuration ended
 in SIGNOFF PASS (87 of 87 rows and 5 of 5 faults in signoff/hacbor.toml).
 Against commit b561087 the new benches are vmon_trip, vmon_core and
-vdda_decay, whose decays came out of vdda_dip. Since commit 25f5ddb
-ramp_fast and resp hold a 1 ns step, and a run of each takes 93 and 103 s
-of CPU (ramp_fast at ss_cold and ff_hot) and 131, 149 and 159 s (resp at
-tt, ss_cold and ff_hot), in place of the times below.
+vdda_decay, whose decays came out of vdda_dip. Since commit 88dfe4d
+ramp_fast, resp, supply and the review benches of the latch preset, TEST
+and FORCE edges hold a 5 ns step. A run then takes 46 to 63 s of CPU for
+ramp_fast, 61 s for resp at tt, 63 to 85 s for supply and 82 s for
+review_force at tt, in place of the times below.
 
 | Bench | Runs | Time (s) |
 |---|---|---|

@@ -210,8 +210,9 @@ Against commit b561087 the new benches are vmon_trip, vmon_core and
 vdda_decay, whose decays came out of vdda_dip. Since commit 88dfe4d
 ramp_fast, resp, supply and the review benches of the latch preset, TEST
 and FORCE edges hold a 5 ns step. A run then takes 46 to 63 s of CPU for
-ramp_fast, 61 s for resp at tt, 63 to 85 s for supply and 82 s for
-review_force at tt, in place of the times below.
+ramp_fast, 61 to 93 s for resp, 63 to 85 s for supply, 82 s for
+review_force and 146 s for review_latch_state at tt, in place of the times
+below.
 
 | Bench | Runs | Time (s) |
 |---|---|---|

@@ -36,6 +36,8 @@ TRIM[3:0]     VCORE          trim code, 1000b untrimmed
 PAD           analog         follower output, high impedance otherwise
 RST_N         VDDA           reset, active low, push-pull into 1 pF
 TM_RST_N      VCORE          controller reset, low unless READY and no trip
+REF_SEL       VDDA           static strap, high selects VREF_INT
+REFOUT        VCORE          places VREF_INT on PAD while TEST is set
 ============  =============  ==========================================
 
 3 Blocks
@@ -55,14 +57,18 @@ hacbor_amp      PMOS pair 20/2, 8 uA cascoded tail, NMOS mirror W=8 L=4,    7.7 
 hacbor_divider  unit res_high_po string, 4-bit trim at the top of Rt,       VCORE
                 hysteresis segment at the bottom of Rb, 2 pF tap filter     4.5 uA
 hacbor_hyst     nfet that shorts the hysteresis segment while HYST high     0
-hacbor_tsw      TG1 VREF to INN, TG2 OUT to INN, TG3 OUT to PAD             0
+hacbor_tsw      TG1 VREF to INN, TG2 OUT to INN, TG3 OUT to PAD, TG4        0
+                VREF_INT to INN, TG5 VREF_INT to PAD
 hacbor_ls       nfet input against an always-on PMOS, then inverters        0 (2.9 uA
                                                                             when high)
 hacbor_out      buffer, hold latch, blanking timer, VREF_OK, READY,         1.2 uA
                 RST_N driver, HYST, TM_RST_N shifter
 hacbor_vmon     56-unit res_high_po string on VDDA, PMOS-pair comparator    1.35 uA
-                against VREF, current sensor, hysteresis unit shorted
+                against VREF_INT, current sensor, hysteresis unit shorted
                 while VDDA_OK is low
+hacbor_bgr      current-mode bandgap on the vertical PNP, 1 : 8 emitters,   6.6 uA
+                2 : 1 currents, curvature branch, BGR_OK from the R0 drop
+                and a mirror sensor, start-up sink on the mirror gate
 ==============  ==========================================================  ==========
 
 The bias is a beta-multiplier. Four NMOS units (W=1 L=4) over R = 118 kOhm
@@ -196,7 +202,63 @@ ns at ss and -40 C leaves VDDA_OK where it was, because no thick-oxide
 device conducts there, so the drop row takes VDDA to 1.5 V, and the slow
 decays reach 1.0 V with VDDA_OK low at every corner.
 
-7 Changes from the plan
+7 On-chip reference mode
+=======================
+
+hacbor_bgr makes VREF_INT = 1.000 V on chip. The VDDA monitor compares its
+tap with VREF_INT in both modes, and REF_SEL selects which reference the
+amplifier sees. With REF_SEL low (the default, and every locked row) INN
+takes VREF through TG1 as before. With REF_SEL high TG1 opens, TG4 connects
+VREF_INT to INN, VREF_OK is ignored and the VREF pin may be tied to VSSA.
+READY is BIAS_OK AND BGR_OK AND VDDA_OK AND (REF_SEL OR VREF_OK), one
+complex gate in hacbor_out, which also makes the TG1 and TG4 selects from
+FOLLOW and REF_SEL.
+
+The bandgap is current-mode, so VREF_INT = R2 (VEB/R1 + VT ln 16 / R0)
+directly. Q1 is one unit PNP in the centre of a 3 x 3 array whose other
+eight units form Q8. The Q1 side runs twice the current of the Q8 side (two
+mirror branches, R1 and R3 halved), which raises the PTAT voltage across R0
+from VT ln 8 to VT ln 16 and lowers the gain from the amplifier's offset to
+VREF_INT from about 14 to 11. A fourth branch into a tenth PNP, with R3 from
+each input node, adds a VT ln T current that takes out most of the VEB
+curvature. Every resistor is a unit of res_high_po (w=0.69 l=40), so every
+ratio is a count of units. The mirror branches are four W=4 L=20 PMOS units
+over 40 wide units of source degeneration (w=1.41 l=82), which holds their
+current ratio to about 0.1 %.
+
+The amplifier is a symmetric OTA on a tail of 0.75 uA from VBP. Its PMOS
+pair is eight W=50 L=20 units a side with the wells on VDDA, the NMOS loads
+are W=20 L=20 over 480 kOhm of degeneration, and the top mirror copies a
+core branch, so the OTA's output sits where the mirror gate needs it. The
+mirror gate carries 3.6 pF to VDDA through 550 kOhm, whose zero sits on the
+pole of the amplifier's input nodes.
+
+BGR_OK needs two conditions. A small PMOS pair compares B (two units) with
+E8 (one unit), so it reads the drop across R0 against about half of its
+final value. A plain PMOS copy on the mirror gate must also outrun an eighth
+of a bias unit, because a VDDA ramp couples into B through the pair's wells
+and makes an R0 drop while the mirror is still off. While BGR_OK is low a
+W=1 L=2 nfet sinks current from the mirror gate. That raises every branch
+and leaves A above B, the sense in which the amplifier also pulls, and it
+injects nothing into the core, so the R0 drop that ends the start-up is made
+by the mirror's own current.
+
+TG1 is lengthened to L=2, so that its leakage into INN with the VREF pin at
+VSSA stays below 0.03 mV at the rail at 125 C. TG5 places VREF_INT on PAD
+when the controller's REFOUT is set. REFOUT is set by word 81h (TEST with
+CODE bit 0 and OVERRIDE clear), taken only while TEST is already set and
+never with FOLLOW, and cleared by any word without it, so the live
+reference is never loaded in normal mode. VREF_INT's source resistance is
+about R2 (1.4 MOhm), so the internal mode is trimmed by the comparator
+itself: an override code is entered with TEST low at VCORE = 1.8 V, VCORE
+is lowered to 1.62345 V (half a step above 1.620 V), and RST_N is read. The
+highest code that does not trip is chosen by successive approximation over
+the four bits, with a key after each trip.
+
+The real-number model takes REF_SEL, REFOUT and VREF_INT, and reads
+VREF_INT at the corner's temperature from the bandgap's block bench.
+
+8 Changes from the plan
 =======================
 
 The built circuit departs from the HACBOR architecture document as follows.
@@ -230,11 +292,16 @@ The built circuit departs from the HACBOR architecture document as follows.
 - The tap filter Cf is four MIM units of 15.5 x 15.5 um in the schematic
   and the layout, because the kit's generator draws at most 30 x 30 um a
   unit. The four units hold 1.2 % more than one 31 um plate.
+- The bandgap's Q1 side runs twice the current of the Q8 side, so the PTAT
+  voltage is VT ln 16, to lower the offset gain. Its start-up sinks current
+  from the mirror gate instead of injecting into A, because an injection
+  into A reached R0 through the curvature resistors and read as a settled
+  core.
 - The controller arms only when at least sixteen key bits have arrived since
   the last TM_RST_N reset, arm or exit and the window holds 5A69h, so the
   window cleared by a reset cannot supply the key's leading 0.
 
-8 Chip-level views
+9 Chip-level views
 ==================
 
 The SystemVerilog top ``hacbor`` (model/hacbor.sv) joins hacbor_tmctl and

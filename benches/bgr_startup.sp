@@ -4,6 +4,8 @@
 *         with 5 us edges and 20 us at the bottom;
 *   slow: VDDA 0 to {vdd} in 1 ms, a dip to 2.5 V and back at the same
 *         slope (50 us at the bottom), then a decay to 0 V in 1 ms.
+* In the decay VREF_INT is held against the VDDA monitor's tap while BGR_OK
+* is high and VDDA is below the bottom of its range, 2.7 V.
 * "Settled" is VREF_INT within 1 % of its final value and BGR_OK above half
 * of VDDA. The start-up current is read in the unit resistor xrsu in series
 * with the start-up branch. The step is bounded near every edge (20 ns in the
@@ -158,30 +160,22 @@ echo "r0_dip_mv = $&r0_d"
 echo "r0_dip_bottom_mv = $&r0_dmin"
 echo "startup_off_dip_na = $&isu_d"
 
-* decay: BGR_OK must fall before VREF_INT leaves its 1 % band
-let vbad = abs(v(vref_int) - final) gt (0.01 * final)
+* decay: while BGR_OK is high, VREF_INT must stay above the VDDA monitor's
+* tap (20 of 56 units), so that the monitor reads VDDA as low
 let w3 = time gt $t5
 let okd = v(bgr_ok) - v(vdda) / 2
 let t_okf = -1
 meas tran t_okf when okd=0 fall=1 from=$t5
-* first unsettled instant of VREF_INT in the decay
-let tv = time * vbad * w3 + (1 - vbad * w3) * 1
-let t_vb = vecmin(tv)
-if t_vb > 0.9
-  echo "error: VREF_INT never left its band in the decay"
-  set failed = 1
-else
-  meas tran vref_bad_vdda find v(vdda) at=$&t_vb
-  * a BGR_OK that never falls below half of VDDA reads as falling at 0 V
-  let ok_fall_vdda = 0
-  if t_okf > 0
-    meas tran ok_fall_vdda find v(vdda) at=$&t_okf
-  end
-  let margin = (ok_fall_vdda - vref_bad_vdda) * 1000
-  echo "decay_ok_fall_vdda_v = $&ok_fall_vdda"
-  echo "decay_vref_out_vdda_v = $&vref_bad_vdda"
-  echo "decay_failsafe_margin_mv = $&margin"
+let watched = w3 * (okd gt 0) * (v(vdda) lt 2.7)
+let room = (v(vref_int) - v(vdda) * 20 / 56) * 1000
+let masked = room * watched + (1 - watched) * 1000
+let margin = vecmin(masked)
+let ok_fall_vdda = 0
+if t_okf > 0
+  meas tran ok_fall_vdda find v(vdda) at=$&t_okf
 end
+echo "decay_ok_fall_vdda_v = $&ok_fall_vdda"
+echo "decay_monitor_margin_mv = $&margin"
 
 if $failed = 1
   echo "error: a measure did not find its event"

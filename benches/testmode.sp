@@ -12,7 +12,7 @@
 * 1.620 V. A code change settles within 2 us at every corner, and each word is
 * read 5 us after it. Word 81h swaps FOLLOW for REFOUT, and PAD is read after
 * ten time constants of VREF_INT's source with the pad and the meter, about
-* 25 us. The exit blanking lasts 1.8 to 5.1 us over the corners, so the step
+* 75 us. The exit blanking lasts 1.8 to 5.1 us over the corners, so the step
 * comes 8 us after word 00h. The run is made with REF_SEL low and high.
 .param settle      = 5u
 .param t_check     = 27u
@@ -22,7 +22,7 @@
 .param t_trim_0111 = {t_trim_1000 + 0.8u + settle}
 .param t_raise     = {t_trim_0111 + 0.8u + settle}
 .param t_refout    = {t_raise + 2u}
-.param t_exit      = {t_refout + 0.8u + 30u}
+.param t_exit      = {t_refout + 0.8u + 75u}
 .param t_step      = {t_exit + 0.8u + 8u}
 .param t_stop      = {t_step + 5u}
 

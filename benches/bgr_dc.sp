@@ -33,6 +33,12 @@ save vref_int bgr_ok xdut.b xdut.e8 vmon#branch @r.xdut.xrsu.rbody[i] vdda
 * temperature, -40 to 125 C in 1 C steps at the corner supply
 * -----------------------------------------------------------------------------
 dc temp -40 125 1
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata bgr_temp_curve.txt v(vref_int)
+
 let v27 = -1
 meas dc v27 find v(vref_int) at=27
 meas dc vmax max v(vref_int)

@@ -57,6 +57,7 @@ TM_CLK         VCORE         input      test-mode clock, tied low in the field
 TM_DAT         VCORE         input      test-mode data, tied low in the field
 PAD            analog        output     follower output in test mode, high impedance otherwise
 RST_N          VDDA          output     reset, active low, push-pull into 1 pF
+REF_SEL        VDDA          input      static strap, high selects the on-chip reference VREF_INT
 =============  ============  =========  ================================================
 
 4 Absolute maximum ratings

@@ -1217,3 +1217,100 @@ the VREF dip, in the whole run at commit 13dd14a, where that run integrates
 by Gear at a 20 ns limit (6.6). The trapezoidal runs at commit b545eaf read
 0.21, 0.19 and 0.13 us. Neither showed the cause, and the difference stays
 within the row's 0.3 us.
+
+12 Bandgap and reference mode
+=============================
+
+The figures of this section come from block runs of ``bgr_dc`` and
+``bgr_startup`` on the schematic (``signoff sim signoff/hacbor.toml BENCH
+--corner C``, 16 mismatch samples a corner) and from a scratch operating
+point bench at 25 C over 48 samples, on the trees named in each note.
+
+12.1 Offset gain of the first cut
+---------------------------------
+The first bandgap (1 : 8 emitters, equal currents, a curvature branch, a
+two-unit pair a side, NMOS loads W=4 L=20 without degeneration) read
+VREF_INT from 0.969 to 1.033 V over 16 samples, with a sigma of about
+15 mV, against 0.990 to 1.010 V. The amplifier's input-referred offset,
+about 1 mV sigma in the R0 drop, reached VREF_INT about 14 times. Two
+earlier sizings (a four-unit pair with W=0.7 loads, 0.947 to 1.019 V, and an
+eight-unit pair with its wells on the tail, 0.982 to 1.019 V but a start-up
+that waited some 20 us on the wells) were also tried. The offset was then
+taken down in four steps, each read as the sigma of VREF_INT at tt over 16
+or 48 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Change
+     - Sigma of VREF_INT (mV)
+   * - first cut
+     - 14.8
+   * - NMOS loads W=20 L=20 over 480 kOhm of degeneration
+     - 7.8
+   * - Q1 side at twice the current (VT ln 16), R0 and R2 retuned
+     - 6.0
+   * - four-unit pair a side
+     - 4.4
+   * - eight-unit pair a side
+     - 4.4 (48 samples)
+   * - mirror units doubled over 40 wide units of degeneration (w=1.41)
+     - 3.6 (48 samples)
+
+The last step mattered because the VREF_INT branch copies the B branch, so
+their current ratio goes straight into VREF_INT. An eight-unit pair a side
+took the R0-drop sigma from 0.37 to 0.32 mV but left VREF_INT's sigma where
+it was until the mirror was mended. With the eight-unit pair the remaining
+terms are the pair (about 0.19 mV), the mirror ratio and R2.
+
+12.2 Curvature and level
+------------------------
+With the 2 : 1 currents the curvature branch was retuned. R0 of four
+strings of 47, 47, 47 and 46 units and R3 of 18 units put the drift at
+-2.21, -2.25 and -2.24 mV (tt, ss_cold, ff_hot, nominal sample) against
+2.5 mV. Over the samples the drift reaches -4.7 mV, because the mirror and
+resistor mismatch also tilts the PTAT share, so the plan's per-sample drift
+is printed as a stretch row. R2 was set for the mean of 48 samples, not for
+the nominal sample, which sits about 1.5 mV below that mean.
+
+12.3 Source resistance and the pad reading
+------------------------------------------
+The 8 uA budget holds five mirror branches near 0.73 uA each, so R2 is about
+1.36 MOhm and not the 450 kOhm of the plan. A 1 GOhm meter on PAD then reads
+VREF_INT about 1.4 mV low, against the 1 mV of the pad-reading row. A second
+VREF_INT branch with R2 halved (attempt) brought the source to 680 kOhm and
+the current to 7.7 uA, but R2 of 34 units widened VREF_INT's sigma to
+5.0 mV, over its window at every corner, so it was undone. The pad reading
+stays a characterisation figure, and its row is listed in signoff/pending.
+
+12.4 Start-up
+-------------
+The first start-up injected a bias copy into A. That current reached R0
+through the curvature resistors, so the R0 detector read OK with the mirror
+off, and with 1 to 2 pF on the mirror gate the core relaxed between 0.2 and
+2.3 V. Six 30 um MIM units on the gate stopped it, but the OTA's 0.75 uA then
+slewed the gate for 30 to 50 us. The start-up now sinks current from the
+mirror gate while BGR_OK is low, so it injects nothing into the core. A VDDA
+ramp still coupled into A and B through the pair's wells, about 8 pF on
+VDDA, and made an R0 drop of 0.22 V with the mirror off, so BGR_OK also
+needs a plain copy on the mirror gate to outrun an eighth of a bias unit.
+The gate capacitor is two units in series with 28 resistor units, whose zero
+sits on the pole of the amplifier's input nodes. Sweeps of the zero (14 to
+56 units), the capacitor (2 to 4 units) and the sink (W=0.42 L=20 to W=1
+L=2) left the settling after a 10 us ramp between 13 and 46 us at tt. The
+kept values settle 14.7 to 24.2 us after VDDA reaches 3.0 V at tt, 19.5 to
+24.2 us at ss_cold and 12.8 to 21.5 us at ff_hot, against 15 us, and the
+locked 10 us core-rail ramp releases at 9.59, 9.67 and 9.51 us (limit 11),
+because RST_N waits on BGR_OK and on the VDDA monitor, which reads VDDA as
+low while VREF_INT overshoots.
+
+12.5 VREF_INT during a VDDA ramp
+--------------------------------
+On a 1 ms VDDA ramp (3.3 V/ms) VREF_INT sits about 20 mV low until the ramp
+ends, then settles to its value. The pair's wells and the gate capacitor
+take C dV/dt from VDDA, and the amplifier's offset needed to carry it is
+amplified like any other. The 1 ms and dip rows, which ask for VREF_INT
+within 1 % while VDDA still moves, therefore read the ramp's end and are
+listed. The VDDA monitor compares with VREF_INT, so on such a ramp its trips
+move down by about 2 %, 2.74 instead of 2.80 V.

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Writes cells/hacbor_bgr.spice, the current-mode bandgap.
-
-The cell has hundreds of unit resistors and unit transistors, each its own
-instance so that each draws its own mismatch (no m=). This script writes
-them from the counts below; the .spice it writes is committed and is what
-every bench simulates. Run it from the project's root after changing a count.
+# =============================================================================
+# gen_bgr.py : writes the bandgap netlist from its unit counts
+# =============================================================================
+"""Every unit resistor and transistor is its own instance, so that each draws
+its own mismatch. The netlist it writes is committed and is what every bench
+simulates. Run it from the project's root after changing a count.
 """
 import sys
 from fractions import Fraction
@@ -77,7 +77,9 @@ def main(path):
     w("* " + "=" * 77)
     w("* Written by scripts/gen_bgr.py from its counts; edit the counts there.")
     w("*")
-    w("* VREF_INT = R2 (VEB1/R1 + VT ln 8 / R0) plus a curvature current through R3.")
+    w("* VREF_INT = R2 (VEB1/R1 + VT ln 16 / R0) plus a curvature current through R3.")
+    w("* The Q1 side runs twice the current of the Q8 side, so the PTAT voltage")
+    w("* across R0 is VT ln 16, which lowers the gain from the amplifier's offset.")
     w("* Q1 is one unit PNP, Q8 eight units, a 3 x 3 common-centroid array with Q1")
     w("* in the centre. Q3, a tenth unit outside the array, carries a")
     w("* copy of the (temperature-flat) output current; R3 from each input node to")

@@ -207,6 +207,22 @@ def plot_follower(run, out):
     plt.close(fig)
 
 
+def plot_reference(run, out):
+    plt = figure()
+    fig, axis = plt.subplots(figsize=(6.4, 3.0))
+    for corner in CORNERS:
+        temp, vref = read_columns(run / "bgr_dc" / corner / "bgr_temp_curve.txt",
+                                  ("temp-sweep", "v(vref_int)"))
+        axis.plot(temp, [v * 1000 for v in vref], linewidth=0.9, label=corner)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("VREF_INT (mV)")
+    axis.set_title("VREF_INT over temperature, nominal sample, corner supply")
+    axis.legend()
+    fig.tight_layout()
+    fig.savefig(out / "hacbor_vref_int.png", dpi=110)
+    plt.close(fig)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=pathlib.Path, default=RUN)
@@ -218,10 +234,11 @@ def main(argv=None):
         plot_sweep(options.sweep, options.out)
         plot_ramp(options.run, options.out)
         plot_follower(options.run, options.out)
+        plot_reference(options.run, options.out)
     except PlotError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
-    for name in ("threshold", "sweep", "ramp_10us", "follower_loop"):
+    for name in ("threshold", "sweep", "ramp_10us", "follower_loop", "vref_int"):
         print(f"plot_datasheet: doc/hacbor_{name}.png")
     return 0
 

@@ -193,6 +193,8 @@ command words doc/datasheet.rst gives.
 | PAD | analog | follower output in test mode, high impedance otherwise |
 | RST_N | VDDA | reset, active low, push-pull into 1 pF |
 | TM_RST_N | VCORE | controller reset, low unless READY and no trip |
+| REF_SEL | VDDA | static strap, low takes VREF, high takes the on-chip VREF_INT |
+| REFOUT | VCORE | from the controller (word 81h), places VREF_INT on PAD while TEST is set |
 
 ## 4 CPU time of the benches
 
@@ -257,7 +259,7 @@ The project is laid out as below.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and `hacbor_core` that joins them |
 | benches/ | ngspice decks, the bench fixture, the trim and follower-step command benches, and the generator of the margins deck |
-| scripts/ | trim search, waveform measurements, the libngspice session, the model's parameters and sweep, the datasheet plots and the layout renderer |
+| scripts/ | trim search (follower readings and comparator trips), the bandgap's netlist writer (gen_bgr.py, whose output cells/hacbor_bgr.spice is committed beside it), waveform measurements, the libngspice session, the model's parameters and sweep, the datasheet plots and the layout renderer |
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | rtl/ | the test-mode controller hacbor_tmctl |
 | model/ | the real-number model hacbor_model, the top hacbor and the sweep bench |

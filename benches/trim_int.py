@@ -11,10 +11,12 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import MeasureError, average  # noqa: E402
+from model_params import largest_magnitude  # noqa: E402
 from trim import READ_TEMP, READ_VDDA, TRIP_V, Bench, run_session  # noqa: E402
 from trim_search import TEST_LEVEL_V, TrimError, comparator_search  # noqa: E402
 
 # VCORE is at 1.8 V until 35 us, reaches the test level at 40 us and holds
+TEMPS = (-40, 27, 125)
 RELEASED_FROM, RELEASED_TO = 33e-6, 35e-6
 ANSWER_FROM, ANSWER_TO = 50e-6, 55e-6
 
@@ -37,7 +39,11 @@ def trial(bench, code):
 
 
 def trim_and_measure(bench):
-    temp = float(os.environ["SIGNOFF_TEMP"])
+    """Search once at 27 C, then read the threshold at each end of the range.
+
+    The search answers at 27 C whatever the temperature of the row, so one
+    session a sample reads all three temperatures.
+    """
     vdd = float(os.environ["SIGNOFF_VDD"])
     answers = {}
 
@@ -46,13 +52,17 @@ def trim_and_measure(bench):
         return answers[code]
 
     code = comparator_search(ask)
-    bench_internal = {"ref_sel": 1}
-    coarse, fine = bench.falling_threshold(code, temp, vdd, bench_internal)
-    return {"trials": len(answers),
-            "code": code,
-            "coarse_v": f"{coarse:.6f}",
-            "fall_v": f"{fine:.6f}",
-            "err_mv": f"{(fine - TRIP_V) * 1000:.3f}"}
+    figures = {"trials": len(answers), "code": code}
+    errors = {}
+    for temp in TEMPS:
+        _, fine = bench.falling_threshold(code, temp, vdd, {"ref_sel": 1})
+        errors[temp] = (fine - TRIP_V) * 1000
+        name = f"m{-temp}" if temp < 0 else f"{temp}"
+        figures[f"fall_{name}_v"] = f"{fine:.6f}"
+        figures[f"err_{name}_mv"] = f"{errors[temp]:.3f}"
+    _, worst = largest_magnitude(errors)
+    figures["err_mv"] = f"{worst:.3f}"
+    return figures
 
 
 if __name__ == "__main__":

@@ -32,9 +32,10 @@ xbgr       vdda 0 vbp vref_int bgr_ok hacbor_bgr
 xamp       vdda 0 tap inn_amp cmp follow_h vbp vbpc hacbor_amp
 xtsw       vdda 0 vref vref_int inn_fb cmp pad follow_h follow_hb ext_on ext_onb int_on
 + int_onb refout_h refout_hb hacbor_tsw
-xvmon      vdda 0 vref_int vbp vdda_ok hacbor_vmon
+xvmon      vdda 0 vmon_ref vbp vdda_ok hacbor_vmon
 xout       vdda 0 vcore vref cmp test_h force_h vbp vbpc vbn bias_ok vdda_ok rst_n hyst
-+ tm_rst_n ref_sel bgr_ok follow_h ext_on ext_onb int_on int_onb hacbor_out
++ tm_rst_n ref_sel bgr_ok follow_h ext_on ext_onb int_on int_onb vref_int vmon_ref
++ hacbor_out
 
 * loop opening
 lbreak inn_fb inn_amp 1G

@@ -1,7 +1,7 @@
 * vmon_trip : VDDA monitor trips, hysteresis and current
 * A coarse pass at 10 mV/us finds both trips, then a second pass crosses each
-* at 0.5 mV/us. The monitor runs on the drawn bias and the bandgap, loaded by
-* one NAND input of hacbor_out.
+* at 0.5 mV/us. The monitor runs on the drawn bias, loaded by one NAND input of
+* hacbor_out.
 
 .param f_hi=3.0 f_lo=2.55 t_f=45u r_lo=2.65 r_hi=3.05 t_r=40u
 
@@ -14,20 +14,17 @@ vvdda  vdda     0 pwl(0 0 10u {vdd} 30u {vdd} 35u {f_hi} 40u {f_hi} {40u+t_f} {f
 + {60u+t_f+t_r} {r_hi} {65u+t_f+t_r} {vdd} 195u {vdd} {195u+(vdd-0.9)*100u} 0.9
 + 475u 0.9 480u {vdd} 520u {vdd} 520.1u 1.5)
 vmon   vdda     vdda_mon dc 0
+vvref  vref_src 0 dc 1.0
+rvref  vref_src vref 10k
 bhalf  half     0 v = v(vdda) / 2
 
 xbias  vdda     0 vbp vbpc vbn bias_ok hacbor_bias
-xbgr   vdda     0 vbp vref_int bgr_ok hacbor_bgr
-xdut   vdda_mon 0 vref_int vbp vdda_ok hacbor_vmon
+xdut   vdda_mon 0 vref vbp vdda_ok hacbor_vmon
 
 * next stage and wires, as in hacbor_core
 xnext_p next vdda_ok vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnext_n next vdda_ok 0    0    sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_vdda_ok vdda_ok 0 5f
-cw_vref    vref_int 0 20f
-cw_bgr_ok  bgr_ok  0 5f
-xbgr_next_p bgr_next bgr_ok vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbgr_next_n bgr_next bgr_ok 0    0    sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_vbp     vbp     0 20f
 cw_vbpc    vbpc    0 20f
 cw_vbn     vbn     0 10f

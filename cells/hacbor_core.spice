@@ -21,12 +21,13 @@ xamp  vdda vssa tap inn cmp follow_h vbp vbpc hacbor_amp
 xtsw  vdda vssa vref vref_int inn cmp pad follow_h follow_hb ext_on ext_onb int_on
 + int_onb refout_h refout_hb hacbor_tsw
 
-* VDDA monitor, on the on-chip reference in both modes
-xvmon vdda vssa vref_int vbp vdda_ok hacbor_vmon
+* VDDA monitor, on the reference that REF_SEL selects
+xvmon vdda vssa vmon_ref vbp vdda_ok hacbor_vmon
 
 * reset logic
 xout vdda vssa vcore vref cmp test_h force_h vbp vbpc vbn bias_ok vdda_ok rst_n hyst
-+ tm_rst_n ref_sel bgr_ok follow_h ext_on ext_onb int_on int_onb hacbor_out
++ tm_rst_n ref_sel bgr_ok follow_h ext_on ext_onb int_on int_onb vref_int vmon_ref
++ hacbor_out
 
 * wire load estimates between blocks
 cw_tap      tap      vssa 15f

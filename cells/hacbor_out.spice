@@ -4,6 +4,7 @@
 
 .subckt hacbor_out vdda vssa vcore vref cmp test force vbp vbpc vbn bias_ok
 + vdda_ok rst_n hyst tm_rst_n ref_sel bgr_ok follow ext_on ext_onb int_on int_onb
++ vref_int vmon_ref
 
 * -----------------------------------------------------------------------------
 * comparator buffer
@@ -142,19 +143,26 @@ xsq2_pb vref_ok    ref_square vrok_mid vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0
 xsq2_na vref_ok    ref_square vssa     vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsq2_nb vref_ok    pt_kick    vssa     vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ready_n = NOT(bias_ok AND bgr_ok AND vdda_ok AND (ref_sel OR vref_ok))
+* ready_n = NOT(bias_ok AND vdda_ok AND (ref_sel ? bgr_ok : vref_ok))
+* The bandgap and its BGR_OK count only with REF_SEL high. With REF_SEL low
+* the monitor and READY keep the external VREF, because the bandgap's output
+* follows VDDA below about 2 V and its rejection of VDDA steps and ripple
+* would otherwise reach RST_N in the default mode.
 * NMOS widened for the stack of four
-xrdy_pa ready_n  bias_ok vdda     vdda sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
-xrdy_pb ready_n  bgr_ok  vdda     vdda sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
-xrdy_pc ready_n  vdda_ok vdda     vdda sky130_fd_pr__pfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
-* series pair, doubled
-xrdy_pd rdy_pmid ref_sel vdda     vdda sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 ad=1.16  as=1.16  pd=8.58 ps=8.58
-xrdy_pe ready_n  vref_ok rdy_pmid vdda sky130_fd_pr__pfet_g5v0d10v5 w=4   l=0.5 ad=1.16  as=1.16  pd=8.58 ps=8.58
-xrdy_na ready_n  bias_ok rdy_mid1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
-xrdy_nb rdy_mid1 bgr_ok  rdy_mid2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
-xrdy_nc rdy_mid2 vdda_ok rdy_mid3 vssa sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
-xrdy_nd rdy_mid3 ref_sel vssa     vssa sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
-xrdy_ne rdy_mid3 vref_ok vssa     vssa sky130_fd_pr__nfet_g5v0d10v5 w=2   l=0.5 ad=0.58  as=0.58  pd=4.58 ps=4.58
+xrdy_pa ready_n  bias_ok  vdda     vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdy_pb ready_n  vdda_ok  vdda     vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* (ref_sel or bgr_ok low) in series with (ref_sel_n or vref_ok low), PMOS
+* doubled
+xrdy_pc rdy_pm   ref_sel  vdda     vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdy_pd rdy_pm   bgr_ok   vdda     vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdy_pe ready_n  ref_sel_n rdy_pm  vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdy_pf ready_n  vref_ok  rdy_pm   vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdy_na ready_n  bias_ok  rdy_mid1 vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdy_nb rdy_mid1 vdda_ok  rdy_mid2 vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdy_nc rdy_mid2 ref_sel  rdy_mid3 vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdy_nd rdy_mid3 bgr_ok   vssa     vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdy_ne rdy_mid2 ref_sel_n rdy_mid4 vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrdy_nf rdy_mid4 vref_ok  vssa     vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * logic size
 xrdy_p  ready ready_n vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrdy_n  ready ready_n vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -166,6 +174,13 @@ xrdy_n  ready ready_n vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 a
 * ref_sel_n, logic size
 xrs_p   ref_sel_n ref_sel vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrs_n   ref_sel_n ref_sel vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* monitor reference, VREF with REF_SEL low and VREF_INT with it high
+* small, they drive only the monitor's pair gate
+xvm_en  vref     ref_sel_n vmon_ref vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvm_ep  vref     ref_sel   vmon_ref vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvm_in  vref_int ref_sel   vmon_ref vssa sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvm_ip  vref_int ref_sel_n vmon_ref vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ext_on = NOR(follow, ref_sel), TG1, PMOS doubled for the series pair
 xex_pa  ex_mid  follow  vdda   vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -336,7 +351,8 @@ cw_ref_square   ref_square   vssa 2f
 cw_vrok_mid     vrok_mid     vssa 2f
 cw_vref_ok      vref_ok      vssa 3f
 cw_ready_n      ready_n      vssa 6f
-cw_rdy_pmid     rdy_pmid     vssa 2f
+cw_rdy_pm       rdy_pm       vssa 2f
+cw_vmon_ref     vmon_ref     vssa 5f
 cw_ref_sel_n    ref_sel_n    vssa 4f
 cw_ex_mid       ex_mid       vssa 2f
 cw_ext_on       ext_on       vssa 3f

@@ -431,8 +431,9 @@ places VREF_INT on PAD in the on-chip reference mode. It is taken only while
 TEST is already set from an earlier word and never with FOLLOW, and it
 clears with TEST, on any word that does not carry it and on a controller
 reset. The reading is for characterisation and needs a meter of at least
-1 GOhm and a wait of ten time constants of VREF_INT's 450 kOhm source with
-the pad's load.
+1 GOhm and a wait of ten time constants of VREF_INT's source (about
+1.4 MOhm) with the pad's load, 75 us with 5 pF. A 1 GOhm meter reads
+VREF_INT about 1.4 mV low.
 
 Word 00h clears every field and returns the controller to idle on its eighth
 edge, so TM_CLK may stop after it. The reset latch then stays closed for a
@@ -509,6 +510,34 @@ The readings must be taken with the latch holding the released state, so
 VCORE is lowered only after TEST is set. At 1.620 V the comparator sits at
 its decision point, and a latch captured there could hold HYST on and shift
 every reading by the hysteresis.
+
+8.1 On-chip reference mode
+--------------------------
+
+With REF_SEL strapped high the trim code is chosen by the comparator itself,
+because a meter on PAD would load VREF_INT. The test level is half a trim
+step above the threshold, so the highest code that does not trip lies
+within half a step of 1.620 V. The procedure at 27 C and VDDA = 3.3 V is
+given below.
+
+1. Apply VDDA = 3.3 V and VCORE = 1.8 V, with REF_SEL high and VREF tied to
+   VSSA or left open, and wait until RST_N is high.
+2. Start with code 0000b. For each bit from bit 3 down, take the code with
+   that bit added as the trial code.
+3. Send the key 5A69h and the word 1xh with OVERRIDE set, TEST clear and the
+   trial code (for example 18h for 1000b), so TRIM follows the trial code.
+4. Lower VCORE to 1.62345 V, wait 10 us and read RST_N. If RST_N stays
+   high, keep the bit.
+5. Raise VCORE to 1.8 V. A trip has reset the controller and cleared the
+   code, so key in again before the next trial.
+6. After four trials, program the kept code into TRIM_PIN and check the
+   falling threshold as in step 8 above.
+
+``scripts/trim_search.py --comparator`` chooses the code from a table of
+trip answers and fails on a missing or garbled answer or on answers that
+are not monotonic in the code. Four answers always fit some monotonic
+order, so a broken trim segment shows only in the threshold check of step
+6.
 
 9 Area
 ======

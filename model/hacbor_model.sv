@@ -127,22 +127,22 @@ module hacbor_model #(parameter PARAMS = "") (
     assign refout_on  = test_on && !follow_on && (refout === 1'b1);
     assign ready      = vdda_ok && (internal || vref > vref_ok_v);
 
-    // The comparator takes VREF_INT through its own switch when REF_SEL is
-    // high, else the VREF pin.
+    // The comparator and the VDDA monitor take VREF_INT when REF_SEL is high,
+    // else the VREF pin.
     always_comb reference = internal ? vref_int_v : vref;
 
     // -------------------------------------------------------------------------
     // VDDA monitor
     // -------------------------------------------------------------------------
-    // The trips are read from the monitor's block run on the bandgap, which
-    // it compares with a tap of VDDA in both modes. Between the two trips the
+    // The trips are measured with a reference of 1.000 V and scale with the
+    // reference that REF_SEL gives the monitor. Between the two trips the
     // monitor keeps its state. always_latch runs at time zero, so a VDDA that
     // starts above the rising trip reads OK, and one that starts between the
     // trips reads not-OK.
     always_latch
-        if (vdda < vdda_fall_v || $isunknown(vdda_ok))
-            vdda_ok = (vdda > vdda_rise_v);
-        else if (vdda > vdda_rise_v)
+        if (vdda < vdda_fall_v * reference || $isunknown(vdda_ok))
+            vdda_ok = (vdda > vdda_rise_v * reference);
+        else if (vdda > vdda_rise_v * reference)
             vdda_ok = 1'b1;
 
     // -------------------------------------------------------------------------

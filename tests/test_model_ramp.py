@@ -195,7 +195,7 @@ def test_vref_ok_high_at_the_start_fails():
 
 
 # -----------------------------------------------------------------------------
-# VDDA monitor trips on the bandgap
+# VDDA monitor trips against VREF
 # -----------------------------------------------------------------------------
 MONITOR_BENCH = r"""`timescale 1ns/1ps
 module model_monitor;
@@ -218,8 +218,8 @@ endmodule
 """
 
 
-@pytest.mark.parametrize("vref", [1.0, 0.5])
-def test_monitor_trips_ignore_the_vref_pin(tmp_path, vref):
+@pytest.mark.parametrize("vref", [1.0, 0.9])
+def test_monitor_trips_scale_with_vref(tmp_path, vref):
     path = tmp_path / "hacbor_model.params"
     params = unit_count_params(0.0, 2.0)
     params.update(vdda_fall_v=2.80, vdda_rise_v=2.88)
@@ -227,5 +227,5 @@ def test_monitor_trips_ignore_the_vref_pin(tmp_path, vref):
     binary = model.compile_bench(tmp_path, "model_monitor",
                                  MONITOR_BENCH % dict(vref=vref, params=path))
     text = model.run_vvp(tmp_path, binary)
-    assert model_params.figure(text, "fall_v") == pytest.approx(2.80, abs=1e-3)
-    assert model_params.figure(text, "rise_v") == pytest.approx(2.88, abs=1e-3)
+    assert model_params.figure(text, "fall_v") == pytest.approx(2.80 * vref, abs=1e-3)
+    assert model_params.figure(text, "rise_v") == pytest.approx(2.88 * vref, abs=1e-3)

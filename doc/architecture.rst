@@ -3,7 +3,7 @@ HACBOR architecture as built
 =================================
 
 This is the plan of the monitor as it stands in ``cells/``. It follows the
-HACBOR architecture document, and section 7 lists where the built circuit
+HACBOR architecture document, and section 8 lists where the built circuit
 departs from it.
 
 1 Design
@@ -203,16 +203,25 @@ device conducts there, so the drop row takes VDDA to 1.5 V, and the slow
 decays reach 1.0 V with VDDA_OK low at every corner.
 
 7 On-chip reference mode
-=======================
+========================
 
-hacbor_bgr makes VREF_INT = 1.000 V on chip. The VDDA monitor compares its
-tap with VREF_INT in both modes, and REF_SEL selects which reference the
-amplifier sees. With REF_SEL low (the default, and every locked row) INN
-takes VREF through TG1 as before. With REF_SEL high TG1 opens, TG4 connects
-VREF_INT to INN, VREF_OK is ignored and the VREF pin may be tied to VSSA.
-READY is BIAS_OK AND BGR_OK AND VDDA_OK AND (REF_SEL OR VREF_OK), one
-complex gate in hacbor_out, which also makes the TG1 and TG4 selects from
-FOLLOW and REF_SEL.
+hacbor_bgr makes VREF_INT = 1.000 V on chip, and REF_SEL selects the
+reference of the amplifier and of the VDDA monitor. With REF_SEL low (the
+default, and every locked row) INN takes VREF through TG1 and the monitor
+compares its tap with VREF, as before. With REF_SEL high TG1 opens, TG4
+connects VREF_INT to INN, the monitor takes VREF_INT, VREF_OK is ignored and
+the VREF pin may be tied to VSSA. READY is BIAS_OK AND VDDA_OK AND (REF_SEL
+? BGR_OK : VREF_OK), one complex gate in hacbor_out, which also makes the
+TG1 and TG4 selects from FOLLOW and REF_SEL and holds the monitor's
+reference switches.
+
+The plan put the monitor on VREF_INT and BGR_OK in READY in both modes. Its
+review (design review, section 8, F1 and F2) showed that VREF_INT follows
+VDDA below about 2 V while BGR_OK is high, so READY rose at a VDDA of 1.6
+to 2.0 V, and that the bandgap's poor rejection of VDDA steps and ripple
+(the pair's wells on VDDA) reached RST_N, in the default mode too. The
+default mode therefore keeps the external reference, and those faults stay
+open for the on-chip mode.
 
 The bandgap is current-mode, so VREF_INT = R2 (VEB/R1 + VT ln 16 / R0)
 directly. Q1 is one unit PNP in the centre of a 3 x 3 array whose other
@@ -244,12 +253,14 @@ injects nothing into the core, so the R0 drop that ends the start-up is made
 by the mirror's own current.
 
 TG1 is lengthened to L=2, so that its leakage into INN with the VREF pin at
-VSSA stays below 0.03 mV at the rail at 125 C. TG5 places VREF_INT on PAD
+VSSA stays below 0.06 mV at the rail at ff and 125 C. TG2 (L=0.5) leaks about
+0.5 nA into INN while the comparator output sits at VDDA, which moves
+VREF_INT by about 0.6 mV, and is not yet lengthened. TG5 places VREF_INT on PAD
 when the controller's REFOUT is set. REFOUT is set by word 81h (TEST with
 CODE bit 0 and OVERRIDE clear), taken only while TEST is already set and
 never with FOLLOW, and cleared by any word without it, so the live
 reference is never loaded in normal mode. VREF_INT's source resistance is
-about R2 (1.4 MOhm), so the internal mode is trimmed by the comparator
+about R2 (1.36 MOhm), so the internal mode is trimmed by the comparator
 itself: an override code is entered with TEST low at VCORE = 1.8 V, VCORE
 is lowered to 1.62345 V (half a step above 1.620 V), and RST_N is read. The
 highest code that does not trip is chosen by successive approximation over
@@ -292,6 +303,8 @@ The built circuit departs from the HACBOR architecture document as follows.
 - The tap filter Cf is four MIM units of 15.5 x 15.5 um in the schematic
   and the layout, because the kit's generator draws at most 30 x 30 um a
   unit. The four units hold 1.2 % more than one 31 um plate.
+- The VDDA monitor takes VREF_INT and BGR_OK joins READY only with REF_SEL
+  high, because of review findings F1 and F2 (design review, section 8).
 - The bandgap's Q1 side runs twice the current of the Q8 side, so the PTAT
   voltage is VT ln 16, to lower the offset gain. Its start-up sinks current
   from the mirror gate instead of injecting into A, because an injection

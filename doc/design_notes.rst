@@ -1314,3 +1314,16 @@ amplified like any other. The 1 ms and dip rows, which ask for VREF_INT
 within 1 % while VDDA still moves, therefore read the ramp's end and are
 listed. The VDDA monitor compares with VREF_INT, so on such a ramp its trips
 move down by about 2 %, 2.74 instead of 2.80 V.
+
+12.6 Monitor on the bandgap in the default mode
+-----------------------------------------------
+With the VDDA monitor on VREF_INT and BGR_OK in READY in both modes, the
+default mode's ``psrr`` bench lost its release at tt: 300 mV pp at 1 MHz on
+VDDA moved VREF_INT far enough to drop READY, and RST_N stayed low. A review
+of the mode also found READY high at a VDDA of 1.6 to 2.0 V, where VREF_INT
+follows VDDA while BGR_OK is high. hacbor_out now passes VREF to the monitor
+with REF_SEL low and VREF_INT with it high, and READY takes BGR_OK only with
+REF_SEL high. ``psrr`` then read 0.083 mV, ``vmon_core`` and ``vdda_dip``
+met every row at tt. A first version of the new READY gate paired the wrong
+terms in its PMOS network, so a low BGR_OK pulled READY low with REF_SEL
+low; the PMOS pairs are now (REF_SEL, BGR_OK) and (REF_SEL_N, VREF_OK).

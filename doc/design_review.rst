@@ -579,3 +579,136 @@ and were not kept.
        (``vdda_decay``), so that the planted TM_RST_N fault reruns only
        the dips.
      - README, section 4, from the whole run and the clean-clone CI run.
+
+8 Review of the reference mode and of the fourth landing
+========================================================
+
+The fourth landing was reviewed as a new user would run it (M1 to M3), and
+the plan for the reference and time-out modes before design work (H1 to
+H5). The reference mode as built, with the changed plan of the plan as
+built, section 7, was then reviewed by a reading of the specification and
+that plan alone, with short ngspice runs of the cells on the kit's corners
+(F1 to F6). The figures come from block runs named in the design notes,
+section 12, and from the benches of ``signoff/hacbor.toml`` named in the
+last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 9 25 36
+
+   * - Item
+     - Failing case
+     - Severity
+     - Status and fix
+     - Test or run, and result
+   * - M1
+     - ramp_fast at ss, 125 C, 3.0 V with res and cap low read RST_N at
+       3.0 V for 1.2 us as READY rose, with Gear steps of up to 20 ns.
+     - serious
+     - Partly fixed. ramp_fast, resp, supply, review_force,
+       review_tm_exit, review_tm_exit_near and review_latch_state now
+       hold the step to 5 ns over the whole run, ripple to 1 ns and
+       vdda_dip to 5 ns. thr, hyst, psrr, review_lag, ramp_slow,
+       review_power_order, review_vref_absent, review_vref_late,
+       review_vref_ok, vdda_decay, vmon_core, testmode and model are not
+       yet bounded and are listed in signoff/pending.
+     - The case was not reproduced: ramp_fast read 4.6 mV at 20, 50, 100
+       and 200 ns at ss_hot_rlo. Design notes 6.8 give the step check at
+       ss_hot_rlo (resp 0.2117 us at 5 ns, 0.2211 us at 0.5 ns near the
+       edges). ``make crossings`` runs ramp_fast at ss_hot_rlo.
+   * - M2
+     - testmode took about 8 CPU minutes a corner, and CI 16 minutes.
+     - degrades
+     - Not reproduced: testmode took 19 to 23 s a corner before and after
+       this change. The bandgap slows every core bench about 2.5 times,
+       so CI's time is measured again and given in README section 4.
+     - README section 4.
+   * - M3
+     - margins_ss_hot had been listed without an attempt.
+     - minor
+     - Three attempts recorded (cascode L=2, an 11-unit drop, a six-unit
+       clamp), each short at ss_hot_rlo. Still listed.
+     - Design notes 3.9.
+   * - H1
+     - A bandgap with an offset of the wrong sign holds a false state at
+       40 % current, which a current-only BGR_OK reads as good.
+     - serious
+     - Fixed. BGR_OK reads the R0 drop against about half of its final
+       value and needs the mirror's own current. The start-up sinks from
+       the mirror gate until then.
+     - bgr_startup over 16 samples at every corner prints the R0 drop;
+       BGR_OK trips at 0.50 to 0.72 of the final drop.
+   * - H2
+     - A VREF_INT 2 % high breaks the monitor's rising-trip row.
+     - serious
+     - Open for the on-chip mode. VREF_INT's sigma over samples is
+       4.3 mV, against a window of 10 mV. The monitor keeps the external
+       VREF in the default mode (F1, F2).
+     - bgr_vref_27 over 16 samples at every corner.
+   * - H3
+     - A bias current into a capacitor cannot hold a 0.5 to 2 ms time-out.
+     - serious
+     - Belongs to the time-out mode, which is not built.
+     - None yet.
+   * - H4
+     - The trim range leaves no room for the PNP's spread.
+     - serious
+     - Row int_thr_fall_untrimmed holds the internal-mode untrimmed
+       threshold within 1.597 to 1.650 V.
+     - thr_int over 16 samples at every corner.
+   * - H5
+     - A meter on PAD loads VREF_INT's source.
+     - serious
+     - Fixed. The internal mode is trimmed by a comparator search, and
+       word 81h places VREF_INT on PAD only while TEST is set. R2 is
+       1.36 MOhm, so a 1 GOhm meter reads about 1.4 mV low (design notes
+       12.3).
+     - trim_int over 16 samples at tt; testmode_refout with REF_SEL high;
+       tests of the search (known answer, both orders, non-monotonic and
+       garbled answers).
+   * - F1
+     - With the monitor on VREF_INT, VREF_INT follows VDDA below about
+       2 V while BGR_OK is high, so READY rose at a VDDA of 1.60 to 1.70 V
+       (sf, 125 C, DC sweep) and RST_N was released on a slow VDDA ramp
+       to 2.0 V at tt.
+     - serious
+     - Fixed for the default mode, where the monitor takes the external
+       VREF and BGR_OK is not in READY. Open with REF_SEL high.
+     - vmon_core, vdda_dip and vdda_decay rows at every corner with
+       REF_SEL low; the on-chip mode case is listed in signoff/pending.
+   * - F2
+     - The pair's wells on VDDA couple VDDA into the bandgap's inputs:
+       300 mV pp at 1 MHz moved VREF_INT from 0.59 to 1.30 V and asserted
+       RST_N at tt, and a 1 ms ramp holds VREF_INT 2 % low.
+     - serious
+     - Fixed for the default mode as F1. The reviewer's copy with the
+       wells on the tail read 7.3 mV; that change waits on the start-up
+       it slowed (design notes 12.1). Listed.
+     - psrr and vmon_core with REF_SEL low; psrr_int, ripple_int and the
+       bandgap's 1 ms and dip rows with REF_SEL high.
+   * - F3
+     - The amplifier's tail from VBP goes as 1/R squared, so at ss, 125 C,
+       low R and 3.0 V the top mirror runs at 1.76 times a core branch and
+       VREF_INT reads 1.060 V.
+     - serious
+     - Open. The tail should copy the core current. Listed.
+     - Reviewer's runs; not yet a crossings row.
+   * - F4
+     - TG2 leaks about 0.47 nA into INN while CMP sits at VDDA, which moves
+       VREF_INT by 0.64 mV with REF_SEL high.
+     - minor
+     - Open, listed. The tsw comments named a 450 kOhm source; R2 is
+       1.36 MOhm.
+     - tsw_leak for TG1 and TG5 only.
+   * - F5
+     - Closing TG5 onto a discharged pad drops VREF_INT, so the monitor is
+       blind for some 36 us in the on-chip mode.
+     - minor
+     - Open. The datasheet's procedure sets REFOUT after a follower reading,
+       which leaves PAD near 1.0 V.
+     - testmode reads PAD 75 us after word 81h.
+   * - F6
+     - Plan text out of date in places.
+     - minor
+     - Fixed in the plan as built.
+     - None needed.

@@ -118,6 +118,11 @@ noise v(vref_int) vvdda dec 20 10 1meg 1
 let n_10 = onoise_total * 1e6
 echo "noise_10hz_1meg_uv = $&n_10"
 
+* VREF_INT at the corner's own temperature, for the model
+op
+let vcorner = v(vref_int)
+echo "vref_corner_v = $&vcorner"
+
 if $failed = 1
   echo "error: a measure did not find its event"
 end

@@ -14,6 +14,12 @@ vfollow follow_cmd 0 dc 0
 vforce  force_cmd  0 dc 0
 vhalf   half       0 dc {vdd/2}
 
+* step bound through the power-up, where READY rises and the latch sees it
+* A pulse of equal levels puts breakpoints 5 ns apart for its 2000 periods
+* and nowhere else. The rest of the run keeps the 500 ns step.
+vbreak  break      0 pulse(0 0 0 5n 5n 5n 20n 2000)
+rbreak  break      0 1meg
+
 .control
 set num_threads=1
 save rst_n vcore half

@@ -15,10 +15,12 @@ from model_params import largest_magnitude  # noqa: E402
 from trim import READ_TEMP, READ_VDDA, TRIP_V, Bench, run_session  # noqa: E402
 from trim_search import TEST_LEVEL_V, TrimError, comparator_search  # noqa: E402
 
-# VCORE is at 1.8 V until 35 us, reaches the test level at 40 us and holds
+# VCORE is at 1.8 V until 35 us, reaches the test level at 40 us and holds.
+# A code whose threshold lies within a millivolt of the test level decides
+# slowly, so RST_N is read 30 us later.
 TEMPS = (-40, 27, 125)
 RELEASED_FROM, RELEASED_TO = 33e-6, 35e-6
-ANSWER_FROM, ANSWER_TO = 50e-6, 55e-6
+ANSWER_FROM, ANSWER_TO = 70e-6, 75e-6
 
 
 def trial(bench, code):
@@ -26,12 +28,13 @@ def trial(bench, code):
     params = {f"trim_b{bit}": (code >> bit) & 1 for bit in range(4)}
     params.update(ref_sel=1, vdd_run=READ_VDDA, test_on=0,
                   v_hi=TEST_LEVEL_V, v_lo=TEST_LEVEL_V, t_fall="10u")
-    wave = bench.run(params, READ_TEMP, "56u")
+    wave = bench.run(params, READ_TEMP, "76u")
     before = average(wave["time"], wave["rst_n"], RELEASED_FROM, RELEASED_TO)
     if before < 0.9 * READ_VDDA:
         raise MeasureError(f"code {code}: RST_N at {before:.3f} V before VCORE was lowered")
+    # a tester's input levels, 0.3 and 0.7 of VDDA
     level = average(wave["time"], wave["rst_n"], ANSWER_FROM, ANSWER_TO)
-    if 0.1 * READ_VDDA < level < 0.9 * READ_VDDA:
+    if 0.3 * READ_VDDA < level < 0.7 * READ_VDDA:
         raise MeasureError(f"code {code}: RST_N at {level:.3f} V is neither asserted nor released")
     tripped = level < READ_VDDA / 2
     print(f"trial code {code:2d}: {'trip' if tripped else 'no trip'}", flush=True)

@@ -6,7 +6,7 @@ import re
 
 CODES = 16
 SCALARS = ("offset_mv", "delay_us", "blank_us", "vdda_fall_v", "vdda_rise_v",
-           "vref_ok_v")
+           "vref_ok_v", "vref_int_v")
 _NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
 

@@ -135,6 +135,36 @@ estimate. Pictures of the drawn blocks are in doc/ (hacbor_amp_layout.png,
 hacbor_bias_layout.png, hacbor_hyst_layout.png, hacbor_divider_layout.png,
 hacbor_tsw_layout.png), made by `make plots` with scripts/render_layout.py.
 
+### 1.1 On-chip reference mode
+
+`hacbor_bgr` is a current-mode bandgap on the kit's vertical PNP that makes
+VREF_INT = 1.000 V, and the strap REF_SEL selects it for the amplifier and
+the VDDA monitor (doc/architecture.rst, section 7). With REF_SEL low, the
+default of every locked row, the IP runs on the external VREF as before. The
+figures below come from `signoff sim signoff/hacbor.toml BENCH` at commit
+0b0bb9b on schematic transistors (bandgap, shifters, output stage and
+monitor) with the drawn blocks extracted, over 16 mismatch samples a corner
+where the row has them. The kit gives the PNP no mismatch, so the samples
+vary the MOS and resistors only, and the corners carry the PNP's process
+spread.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| VREF_INT at 27 C, 16 samples (V) | 0.990 to 1.010 | 0.9926 to 1.0100 over the three corners | | |
+| VREF_INT from -40 to 125 C, nominal sample (mV) | -2.5 to 2.5 | -2.21 | -2.25 | -2.24 |
+| VREF_INT from VDDA 3.0 to 3.6 V (mV) | -2 to 2 | 0.018 | 0.042 | -0.021 |
+| Bandgap current from VDDA (uA) | at most 8 | 6.94 | | |
+| Settled after a 10 us VDDA ramp, 16 samples (us) | at most 15 | 10.9 to 23.5 over the three corners, unmet | | |
+| Internal-mode falling threshold, 16 samples (V) | 1.597 to 1.650 | 1.5955 to 1.6311 | 1.5914 to 1.6300 | |
+| Internal-mode response (us) | at most 1.5 | 0.286 to 0.411 over the three corners | | |
+| Internal-mode 100 MHz ripple, assertions | 0 | 0 | 0 | 0 |
+| Internal-mode 10 us core ramp, release (us) | at most 11 | 9.34 to 9.69 over the three corners | | |
+| PAD minus VREF_INT after word 81h, 1 GOhm meter (mV) | -1 to 1 | -1.30 | | -1.37 |
+
+The output noise of VREF_INT from `.noise` is an estimate: 383 uV rms from
+0.1 Hz to 1 MHz at tt, mostly 1/f noise of the poly resistors. The rows not
+met are listed in signoff/pending with their figures.
+
 ## 2 Use
 
 The commands below cover the design. `make` draws the blocks it needs first,
@@ -169,12 +199,14 @@ pictures need the klayout Python module of `$PYTHON_EXE`. `make plots` needs
 matplotlib, which it installs with pip. `.ci/run` installs pytest and the
 system packages it uses, checks the tools and the PDK, runs `make` as a new
 user would, then runs `make test`. The last line of `signoff run` is its verdict, and only
-SIGNOFF PASS is signed off. Every configuration ends in SIGNOFF PASS. `signoff/pending`
-still lists two cases outside the locked rows and the specified conditions:
-the amplifier's tail cascode at ss, 125 C and 3.0 V with low resistance,
-found by `make margins` (doc/design_notes.rst, section 7), and a VREF that
-rises after VCORE while VDDA rests below the monitor's trip
-(doc/design_review.rst, V3).
+SIGNOFF PASS is signed off. `signoff/hacbor.toml` now ends in SIGNOFF OPEN:
+every locked row is met, and `signoff/pending` lists the rows of the on-chip
+reference mode and of the bandgap that are not met yet, each with its best
+figure and reason, the late-VREF case with VDDA at 2.6 V, the amplifier's
+tail cascode at ss, 125 C and 3.0 V with low resistance (three attempts in
+doc/design_notes.rst, section 3.9), and the parts not built yet (the step
+bound in the remaining latch-reading benches, the CI time, the reset
+time-out).
 
 ## 3 Pins
 

@@ -403,6 +403,38 @@ lies outside +/-6 mV at -40, 27 or 125 C. The worst die reads -4.62 mV at
 distribution is close to uniform (the step's quantisation), so the
 three-sigma figure overstates its tails.
 
+6.1 On-chip reference
+---------------------
+
+With REF_SEL strapped high the amplifier and the VDDA monitor take VREF_INT
+from the bandgap hacbor_bgr, VREF_OK is ignored and the VREF pin may be tied
+to VSSA. With REF_SEL low the bandgap runs but nothing depends on it. The
+figures below come from ``signoff sim signoff/hacbor.toml BENCH`` at commit
+0b0bb9b on the schematic bandgap, over 16 mismatch samples at each corner
+where a row has them (S). The kit gives the vertical PNP no mismatch, so
+the samples vary the MOS devices and resistors only, and the PNP's process
+spread is carried by the corners alone. The mode is not yet qualified: the
+rows marked unmet are listed in signoff/pending.
+
+=============================================  ========  ========  ========  =========
+Quantity                                       Min       Typ       Max       Note
+=============================================  ========  ========  ========  =========
+VREF_INT at 27 C (V)                           0.9926    1.000     1.0100    S
+VREF_INT from -40 to 125 C, from 27 C (mV)     -2.25     -2.21     0         nominal
+VREF_INT from VDDA 3.0 to 3.6 V (mV)           -0.021    0.018     0.042
+Bandgap current from VDDA at tt (uA)                     6.94
+VREF_INT noise, 0.1 Hz to 1 MHz (uV rms)                 383                 estimate
+Settling after a 10 us VDDA ramp (us)          10.9                23.5      S, unmet
+Falling threshold, code 1000b (V)              1.5914              1.6311    S, unmet
+Response, 1.70 to 1.55 V step (us)             0.286               0.411
+Source resistance of VREF_INT (MOhm)                     1.36
+=============================================  ========  ========  ========  =========
+
+The curve below (``doc/hacbor_vref_int.png``, from ``bgr_dc`` at the
+nominal sample) gives VREF_INT over temperature at the three corners.
+
+.. image:: hacbor_vref_int.png
+
 7 Test mode
 ===========
 

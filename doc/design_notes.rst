@@ -1327,3 +1327,26 @@ REF_SEL high. ``psrr`` then read 0.083 mV, ``vmon_core`` and ``vdda_dip``
 met every row at tt. A first version of the new READY gate paired the wrong
 terms in its PMOS network, so a low BGR_OK pulled READY low with REF_SEL
 low; the PMOS pairs are now (REF_SEL, BGR_OK) and (REF_SEL_N, VREF_OK).
+
+12.7 Comparator search on the transistors
+-----------------------------------------
+``trim_int`` first read RST_N 10 to 15 us after VCORE reached the test
+level, and failed in 2 of 16 samples at tt, where a trial code's threshold
+lay within about a millivolt of the level and RST_N still read 0.86 and
+1.91 V. It now reads RST_N 30 to 35 us after the level, at a tester's input
+levels of 0.3 and 0.7 of VDDA, and one session a sample searches once at
+27 C and reads the threshold at -40, 27 and 125 C. Over 16 samples at tt
+(the bench of commit 9424769 on the design of 0b0bb9b) the chosen codes are 6 to
+11, and the largest error reads -10.7 to -3.1 mV against 12 mV, mostly at
+-40 C. A run takes about 110 CPU seconds.
+
+12.8 Power-up step of the 1 ms ramp
+-----------------------------------
+``ramp_slow_int`` read RST_N at 1.35 V below a VCORE of 1.5 V at tt once, in
+its first microseconds, with the bench's 500 ns step, and 5 mV when the
+same run was repeated with more nodes saved. ``ramp_slow`` now puts
+breakpoints through the first 40 us, where READY rises. With breakpoints
+2.5 ns apart it read 5.2, 6.4 and 3.7 mV at tt, ss_cold and ff_hot with
+REF_SEL high, at 320 to 340 CPU seconds a run on a loaded machine, over the
+4 minute bound, so the committed bench places them 5 ns apart, which read
+6.4 mV at ss_cold in 160 CPU seconds.

@@ -230,6 +230,16 @@ command words doc/datasheet.rst gives.
 
 ## 4 CPU time of the benches
 
+The bandgap adds some 900 devices to every deck of the core, which makes
+each core bench about 2.5 times slower than in the table below (thr at tt:
+11 s with a stand-in reference against 28 s with hacbor_bgr, one run on a
+loaded machine). The new benches of the on-chip mode take, a run, about
+35 s (thr_int), 110 s (trim_int, one session a sample), 40 s (bgr_startup),
+20 s (bgr_dc) and 160 s (ramp_slow_int at ss_cold, with its power-up step
+bound). No whole run or clean-clone CI run was timed after the bandgap was
+added, so CI's time at this commit is not known and is listed in
+signoff/pending.
+
 The time of each bench of signoff/hacbor.toml is given below, summed over the
 corners and samples that a whole run gives it. It is the wall time of each
 ngspice, Icarus or flow run, read from the times of its files in the whole

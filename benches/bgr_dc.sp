@@ -2,7 +2,8 @@
 * The bandgap runs on the bias, loaded as in hacbor_core: the VDDA monitor's
 * pair gate (W=16 L=8), the reference switch's gate (about 0.1 pF) and one
 * NAND input on BGR_OK. Every figure of this deck is read at 27 C, whatever
-* the corner's own temperature, except the drift which sweeps -40 to 125 C.
+* the corner's own temperature, except the drift which sweeps -40 to 125 C
+* and VREF_INT at the corner, which the model takes.
 
 vvdda  vdda     0 dc {vdd} ac 1
 vmon   vdda     vdda_bgr dc 0
@@ -28,6 +29,14 @@ cw_vbn     vbn     0 10f
 set num_threads=1
 set failed = 0
 save vref_int bgr_ok xdut.b xdut.e8 vmon#branch @r.xdut.xrsu.rbody[i] vdda
+
+* -----------------------------------------------------------------------------
+* VREF_INT at the corner's own temperature and supply, for the model. It runs
+* first: the runs below set the temperature to 27 C.
+* -----------------------------------------------------------------------------
+op
+let vcorner = v(vref_int)
+echo "vref_corner_v = $&vcorner"
 
 * -----------------------------------------------------------------------------
 * temperature, -40 to 125 C in 1 C steps at the corner supply
@@ -118,10 +127,6 @@ noise v(vref_int) vvdda dec 20 10 1meg 1
 let n_10 = onoise_total * 1e6
 echo "noise_10hz_1meg_uv = $&n_10"
 
-* VREF_INT at the corner's own temperature, for the model
-op
-let vcorner = v(vref_int)
-echo "vref_corner_v = $&vcorner"
 
 if $failed = 1
   echo "error: a measure did not find its event"

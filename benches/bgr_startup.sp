@@ -166,7 +166,9 @@ let w3 = time gt $t5
 let okd = v(bgr_ok) - v(vdda) / 2
 let t_okf = -1
 meas tran t_okf when okd=0 fall=1 from=$t5
-let watched = w3 * (okd gt 0) * (v(vdda) lt 2.7)
+* BGR_OK counts as high above half of VDDA and above 0.3 V, which no gate
+* reads as high; the settled VDDA of 0 V leaves it a few pV above VDDA/2
+let watched = w3 * (okd gt 0) * (v(bgr_ok) gt 0.3) * (v(vdda) lt 2.7)
 let room = (v(vref_int) - v(vdda) * 20 / 56) * 1000
 let masked = room * watched + (1 - watched) * 1000
 let margin = vecmin(masked)

@@ -1350,3 +1350,118 @@ breakpoints through the first 40 us, where READY rises. With breakpoints
 REF_SEL high, at 320 to 340 CPU seconds a run on a loaded machine, over the
 4 minute bound, so the committed bench places them 5 ns apart, which read
 6.4 mV at ss_cold in 160 CPU seconds.
+
+12.9 Model's VREF_INT at 27 C
+-----------------------------
+The whole run of commit 35fed2e read the model's internal-mode threshold
+4.459 mV off the transistors at ss_cold (limit 3 mV), while tt gave
+0.835 mV. ``bgr_dc`` printed the model's VREF_INT after its 27 C runs had
+set the temperature, so the model took VREF_INT at 27 C for a -40 C corner.
+The bench now reads it first, at the corner's own temperature, and
+``model`` at ss_cold then read 0.786 mV.
+
+12.10 Rework for the review's F1 to F3
+--------------------------------------
+The pair's wells moved to the tail (F2). At ff_hot the tail then sat at
+1.28 V against loads at 1.23 V, so the pair ran in triode and VREF_INT moved
+by 9 mV. The tail now copies a core branch through an NMOS mirror (F3), and
+the loads drop to 0.90 V there. A first copy used a single W=4 mirror device
+against W=16 in the core, and the kit's width-dependent threshold left the
+top mirror 0.26 V off the gate. Built from the same W=4 L=20 units as the
+core, the top mirror sits within 40 mV of the gate at every corner.
+
+A headroom sensor (a copy of the VREF_INT branch into a load 1.2 times R2)
+was tried for F1 and never tripped, because falling VDDA does not take the
+mirror out of saturation first. The OTA's output does: the mirror gate
+falls with VDDA until the NMOS copies leave saturation at about 0.3 V. The
+gate detector compares the gate with 0.42 of VREF_INT. In a DC sweep of
+VDDA (nominal sample) BGR_OK falls at 2.39, 2.53 and 2.23 V at tt, ss_cold
+and ff_hot, and VREF_INT leaves 1 % at 2.25, 2.36 and 2.14 V.
+
+Every resistor string is now one device of the same total length with the
+heads of its joints added back, and each mirror branch keeps four PMOS
+units. The kit's mismatch goes as 1/sqrt(w l), so one long device draws the
+spread of its units in series. VREF_INT at the nominal sample moved by
+2 uV, and the bandgap went from about 960 devices to 136.
+
+12.11 Wrong state in the DC temperature sweep
+---------------------------------------------
+After the rework ``bgr_dc`` read drifts of 352, 592 and 1220 mV in some
+samples. Newton from the last temperature ran out of its 50 iterations,
+ngspice fell back on a transient operating point, and the sweep went on
+from a state 4 % low with A and B 0.3 mV apart. A rerun of one such sample
+with reltol at 1e-5 still jumped, with 500 iterations a point it read the
+operating point's value and a drift of -2.49 mV. The bench now allows 500
+iterations and takes about 57 CPU seconds a sample instead of 32.
+
+12.12 Curvature after the rework
+--------------------------------
+With R3 at 18 units the drift read -2.56, -2.52 and -2.56 mV at the
+nominal sample. R3 of 17.5 units reads -2.09, -2.05 and -2.09 mV (bench
+``bgr_dc``, commit 8d688eb). The spread of VREF_INT at 27 C, by mismatch
+group (scratch operating points, tt, 24 samples with only that group's
+mismatch), is 2.9 mV from the OTA's NMOS loads, 2.4 mV from the pair,
+1.5 mV from the core mirror, 1.1 mV from the top mirror, 1.0 mV from the
+core resistors and 0.8 mV from the tail copy, 3.6 mV in all. Larger tail
+mirror devices left the tail copy's share at 0.8 mV. Doubling the loads'
+degeneration brought the total to 3.2 mV but one sample's operating point
+came out at 1.71 V, so it was not kept.
+
+12.13 Settling after a 10 us ramp
+---------------------------------
+After the rework VREF_INT settled 38 to 51 us after a 10 us VDDA ramp at
+tt, against 15 us. The figures below come from scratch transients of the
+bias and the bandgap at the nominal sample (VDDA to the corner's supply in
+10 us, settled when BGR_OK is high and VREF_INT within 1 %), each a change
+on top of the one before unless noted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Change
+     - tt (us)
+     - ss_cold (us)
+     - ff_hot (us)
+   * - rework as in 12.10
+     - 57
+     - n/a
+     - n/a
+   * - tail pulled up during the start-up (W=1 L=2)
+     - 34
+     - 41
+     - 39
+   * - pair of four units (not kept, VREF_INT sigma 6.3 mV)
+     - 42
+     - 39
+     - 27
+   * - OTA loads pulled up during the start-up
+     - 38
+     - 37
+     - 37
+   * - tail copy over narrow units (a fourth of the RC)
+     - 33
+     - 56
+     - 32
+   * - one copy a side on twice the tail (not kept)
+     - 46
+     - 43
+     - 40
+   * - gate capacitor halved, zero 56 or 84 units (not kept)
+     - 35 to 40
+     - 32 to 34
+     - 36
+   * - BGR_OK held for a delay after the start-up (not kept)
+     - 36
+     - 57
+     - 32
+
+The traces show the cause. When the start-up lets go, the OTA's tail, its
+loads and the top mirror are far from their levels, and the pair's eight
+W=50 L=20 units a side hold tens of pF of channel charge, which a 0.73 uA
+tail moves at a few hundredths of a volt a microsecond. Then the loop itself
+settles with a time constant of about 6 us (a 20 nA step into the mirror
+gate settles to 10 % in 6 to 7 us). The pair's area is what holds VREF_INT's
+spread in its window (12.12), so the row stays listed. Note that BGR_OK can
+rise while VREF_INT is still up to 16 % low, which is why the default mode
+keeps the external reference.

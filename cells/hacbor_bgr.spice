@@ -23,28 +23,29 @@
 * PMOS mirror
 * -----------------------------------------------------------------------------
 * 40 wide units of source degeneration a branch take the mirror's VT
-* mismatch down by the degeneration
-xrsa1    vdda   sa1    vssa sky130_fd_pr__res_high_po w=1.41 l=3327.0
+* mismatch down by the degeneration. They lie over an n-well on VDDA, so
+* that their own capacitance moves the sources with VDDA.
+xrsa1    vdda   sa1    vdda sky130_fd_pr__res_high_po w=1.41 l=3327.0
 xma1a    a      g      sa1    vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma1b    a      g      sa1    vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma1c    a      g      sa1    vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma1d    a      g      sa1    vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrsa2    vdda   sa2    vssa sky130_fd_pr__res_high_po w=1.41 l=3327.0
+xrsa2    vdda   sa2    vdda sky130_fd_pr__res_high_po w=1.41 l=3327.0
 xma2a    a      g      sa2    vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma2b    a      g      sa2    vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma2c    a      g      sa2    vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xma2d    a      g      sa2    vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrsb     vdda   sb     vssa sky130_fd_pr__res_high_po w=1.41 l=3327.0
+xrsb     vdda   sb     vdda sky130_fd_pr__res_high_po w=1.41 l=3327.0
 xmba     b      g      sb     vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbb     b      g      sb     vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbc     b      g      sb     vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbd     b      g      sb     vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrso     vdda   so     vssa sky130_fd_pr__res_high_po w=1.41 l=3327.0
+xrso     vdda   so     vdda sky130_fd_pr__res_high_po w=1.41 l=3327.0
 xmoa     vref_int g      so     vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmob     vref_int g      so     vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmoc     vref_int g      so     vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmod     vref_int g      so     vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrsc     vdda   sc     vssa sky130_fd_pr__res_high_po w=1.41 l=3327.0
+xrsc     vdda   sc     vdda sky130_fd_pr__res_high_po w=1.41 l=3327.0
 xmca     e3     g      sc     vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcb     e3     g      sc     vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcc     e3     g      sc     vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -53,7 +54,7 @@ xmcd     e3     g      sc     vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.
 xcg1     gz     vdda   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcg2     gz     vdda   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * zero on the pole of the amplifier's input nodes
-xrz      g      gz     vssa sky130_fd_pr__res_high_po w=0.69 l=1150.11
+xrz      g      gz     vdda sky130_fd_pr__res_high_po w=0.69 l=1150.11
 
 * -----------------------------------------------------------------------------
 * Core
@@ -96,7 +97,7 @@ xcref    vref_int vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * a fourth of the RC), an NMOS mirror,
 * a PMOS diode and four copies, so the tail follows a core branch with the
 * headroom of one VDS
-xrtc     vdda   stc    vssa sky130_fd_pr__res_high_po w=0.35 l=3274.15
+xrtc     vdda   stc    vdda sky130_fd_pr__res_high_po w=0.35 l=3274.15
 xmtc     tcn    g      stc    vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xntd     tcn    tcn    vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnto     tcp    tcn    vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -136,8 +137,8 @@ xnca2r   xnca2s vssa   vssa sky130_fd_pr__res_high_po w=0.35 l=502.88
 xncb2    g      db     xncb2s vssa   sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xncb2r   xncb2s vssa   vssa sky130_fd_pr__res_high_po w=0.35 l=502.88
 * top mirror: each side a replica of a core branch, so that pm sits at g
-xrpd     vdda   spd    vssa sky130_fd_pr__res_high_po w=1.41 l=3327.0
-xrpo     vdda   spo    vssa sky130_fd_pr__res_high_po w=1.41 l=3327.0
+xrpd     vdda   spd    vdda sky130_fd_pr__res_high_po w=1.41 l=3327.0
+xrpo     vdda   spo    vdda sky130_fd_pr__res_high_po w=1.41 l=3327.0
 xpmda    pm     pm     spd    vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpmoa    g      pm     spo    vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpmdb    pm     pm     spd    vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58

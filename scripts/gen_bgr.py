@@ -65,8 +65,8 @@ def mos(name, d, g, s, b, kind, w, l):
             f"w={w} l={l} ad={a} as={a} pd={p} ps={p}")
 
 
-def res(name, a, b, units, w=RU_W, l=RU_L):
-    return (f"{name:<8} {a:<6} {b:<6} vssa sky130_fd_pr__res_high_po "
+def res(name, a, b, units, w=RU_W, l=RU_L, body="vssa"):
+    return (f"{name:<8} {a:<6} {b:<6} {body:<4} sky130_fd_pr__res_high_po "
             f"w={w} l={length(units, w, l)}")
 
 
@@ -99,17 +99,18 @@ def main(path):
     w("* PMOS mirror")
     w("* " + "-" * 77)
     w(f"* {NS} wide units of source degeneration a branch take the mirror's VT")
-    w("* mismatch down by the degeneration")
+    w("* mismatch down by the degeneration. They lie over an n-well on VDDA, so")
+    w("* that their own capacitance moves the sources with VDDA.")
     branches = [("a1", "a"), ("a2", "a"), ("b", "b"), ("o", "vref_int"), ("c", "e3")]
     for tag, drain in branches:
-        w(res(f"xrs{tag}", "vdda", f"s{tag}", NS, RS_W, RS_L))
+        w(res(f"xrs{tag}", "vdda", f"s{tag}", NS, RS_W, RS_L, "vdda"))
         for j in range(MP_N):
             w(mos(f"xm{tag}{chr(97 + j)}", drain, "g", f"s{tag}", "vdda", "pfet", MP_W, MP_L))
     w("* supply filter: the gate follows VDDA above the loop's bandwidth")
     for i in range(CG_N):
         w(f"xcg{i + 1}     gz     vdda   sky130_fd_pr__cap_mim_m3_1 w=30 l=30")
     w("* zero on the pole of the amplifier's input nodes")
-    w(res("xrz", "g", "gz", NZ))
+    w(res("xrz", "g", "gz", NZ, body="vdda"))
     w("")
 
     w("* " + "-" * 77)
@@ -146,7 +147,7 @@ def main(path):
     w("* a fourth of the RC), an NMOS mirror,")
     w("* a PMOS diode and four copies, so the tail follows a core branch with the")
     w("* headroom of one VDS")
-    w(res("xrtc", "vdda", "stc", NTC, RD_W, RD_L))
+    w(res("xrtc", "vdda", "stc", NTC, RD_W, RD_L, "vdda"))
     w(mos("xmtc", "tcn", "g", "stc", "vdda", "pfet", MP_W, MP_L))
     w(mos("xntd", "tcn", "tcn", "vssa", "vssa", "nfet", TN_W, TN_L))
     w(mos("xnto", "tcp", "tcn", "vssa", "vssa", "nfet", TN_W, TN_L))
@@ -169,8 +170,8 @@ def main(path):
         nmos(f"xnca{c + 1}", "pm", "da")
         nmos(f"xncb{c + 1}", "g", "db")
     w("* top mirror: each side a replica of a core branch, so that pm sits at g")
-    w(res("xrpd", "vdda", "spd", NS, RS_W, RS_L))
-    w(res("xrpo", "vdda", "spo", NS, RS_W, RS_L))
+    w(res("xrpd", "vdda", "spd", NS, RS_W, RS_L, "vdda"))
+    w(res("xrpo", "vdda", "spo", NS, RS_W, RS_L, "vdda"))
     for j in range(MP_N):
         w(mos(f"xpmd{chr(97 + j)}", "pm", "pm", "spd", "vdda", "pfet", MP_W, MP_L))
         w(mos(f"xpmo{chr(97 + j)}", "g", "pm", "spo", "vdda", "pfet", MP_W, MP_L))

@@ -238,7 +238,10 @@ and drawn in the netlist as one device whose length holds that many units,
 heads included, so every ratio is a count of units and every resistor draws
 the mismatch of its units. The mirror branches are four W=4 L=20 PMOS units
 over 40 wide units of source degeneration (w=1.41 l=82), which holds their
-current ratio to about 0.1 %.
+current ratio to about 0.1 %. The degeneration and the gate's zero resistor
+lie over an n-well on VDDA, so that their own capacitance moves with VDDA
+and ripple on VDDA does not pull the mirror's sources (design review,
+section 9, B2).
 
 The amplifier is a symmetric OTA. Its PMOS pair is eight W=50 L=20 units a
 side with the wells on the tail, so that VDDA does not reach A and B

@@ -1465,3 +1465,13 @@ gate settles to 10 % in 6 to 7 us). The pair's area is what holds VREF_INT's
 spread in its window (12.12), so the row stays listed. Note that BGR_OK can
 rise while VREF_INT is still up to 16 % low, which is why the default mode
 keeps the external reference.
+
+12.14 Degeneration over an n-well
+---------------------------------
+The review of the rework (design review, section 9, B2) found that 300 mV pp
+at 1 MHz on VDDA moved VREF_INT's mean by -12.6 mV at tt and -32 mV at
+ss_cold. The degeneration resistors' capacitance to VSSA held the mirror's
+sources still while VDDA moved, and the mirror rectified the ripple. With
+the degeneration of every mirror branch, the tail copy and the zero
+resistor over an n-well on VDDA the shift reads -0.6 and -1.1 mV (scratch
+transient of the bias and the bandgap, nominal sample).

@@ -714,3 +714,91 @@ last column.
      - minor
      - Fixed in the plan as built.
      - None needed.
+
+9 Review of the reworked bandgap
+================================
+
+The bandgap reworked for F1 to F3 (commit f096226's plan as built, section
+7, and its netlist) was reviewed from the specification and that plan
+alone. The reviewer ran the bias and the bandgap in its own short ngspice
+decks (hsa mode, one thread) at tt, ss_cold, ff_hot and at ss_hot, ff_cold,
+sf and fs hot and cold, and ss_cold and ff_hot with the other resistor
+corner. It ran no mismatch, no temperature sweep and nothing beyond the
+bandgap's ports. The findings are given below with their dispositions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Disposition
+     - Run
+   * - B1
+     - BGR_OK rises before VREF_INT settles and can toggle. After a 10 us
+       ramp it was first high with VREF_INT at 0.29 V (tt), 0.58 V
+       (ss_cold) and 0.17 V (ff_hot), and high again with VREF_INT 16 to
+       45 % low, settling within 1 % only at 32 to 56 us. A 1 us drop to
+       0 V or a dip to 2.0 V shows the same. A nodeset operating point at
+       the ss_cold plateau converged to the right state, so it is slow
+       settling, not a second state.
+     - serious in the on-chip mode
+     - Open, listed (bgr_ok_settling). A delay long enough to cover the
+       settling would move BGR_OK past 2.7 V on the 1 ms ramp, and an A-B
+       window stays closed through the last, linear part of the settling
+       (design notes 12.13). The default mode keeps VREF and leaves BGR_OK
+       out of READY.
+     - bgr_settle_10us over 16 samples a corner.
+   * - B2
+     - 300 mV pp at 1 MHz on VDDA moved VREF_INT's mean by -12.6, -32.4 and
+       -4.2 mV at tt, ss_cold and ff_hot, with 18 to 27 mV pp, through the
+       degeneration resistors' own capacitance to VSSA.
+     - serious in the on-chip mode
+     - Fixed in part. The mirror and tail degeneration and the zero
+       resistor lie over an n-well on VDDA, and the same ripple moves the
+       mean by -0.6 and -1.1 mV at tt and ss_cold with 12 to 14 mV pp
+       (scratch transient, nominal sample).
+     - psrr_int and ripple_int at every corner.
+   * - B3
+     - A VDDA step of 0.6 V in 100 ns moved VREF_INT by 4 to 5 % for about
+       10 us while BGR_OK stayed high.
+     - degrades
+     - Open, listed (bgr_vdda_steps). B2's change is the first step.
+     - None yet.
+   * - B4
+     - On a 100 us ramp BGR_OK rose with VREF_INT 1.4 to 2.3 % high.
+     - degrades
+     - Open, with B1.
+     - None yet.
+   * - B5
+     - The pair's n-well capacitance to the substrate is not in the
+       netlist. With 2 pF on the tail as a stand-in, the 10 us settling at
+       tt went from 33 to 66 us.
+     - degrades
+     - Open, listed (tail_well_cap).
+     - None yet.
+   * - B6
+     - The R0 detector trips near n VT ln 2, about 0.3 of the final drop
+       of VT ln 16.
+     - minor
+     - As planned. The plan asks for about half of VT ln 8, which this
+       threshold holds.
+     - bgr_startup prints the R0 drop at BGR_OK's trip.
+   * - B7
+     - BGR_OK stays high 0.1 to 0.2 us into a 100 ns VDDA drop.
+     - minor
+     - Open, listed (bgr_ok_lag).
+     - None yet.
+   * - B8
+     - Supply current read in a trapezoidal transient alternates between
+       5.4 and 9.2 uA.
+     - minor
+     - No change. ``bgr_dc`` reads the current from an operating point.
+     - bgr_current.
+   * - B9
+     - The pair's source-drain voltage is 0.164 V at fs and 125 C, near the
+       edge of saturation in weak inversion.
+     - minor
+     - Noted. A and B stay within 5 uV there.
+     - None yet.

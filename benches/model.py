@@ -50,6 +50,9 @@ BLANK_TEST_OFF_US = 50.0
 
 # VDDA dip through the monitor's falling trip at every corner, core rail at
 # 1.8 V
+# the bandgap settles up to about 60 us after VDDA starts (design notes 12.13)
+INTERNAL_DELAY = 50e-6
+
 DIP_START_US = 45.0
 DIP_EDGE_US = 1.0
 DIP_LOW_V = 2.50
@@ -71,7 +74,7 @@ DECK = """* model bench
 
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
 .param ref_sel=0
-.param test_on=0 follow_on=0 t_test_on=28u t_test_off=1 v_hi=1.70 v_lo=1.50 t_fall=40u
+.param test_on=0 follow_on=0 t_test_on=28u t_test_off=1 v_hi=1.70 v_lo=1.50 t_fall=40u t_core=0
 .param vdda_0=0 vcore_0=0 test_0=0 force_on=0
 .param t_vdda=1 vdda_fall=1m vdda_end={vdd} vdda_hold=1 vdda_back={vdd}
 .param vref_0={vref} t_vref=1 vref_ramp=1u vref_to={vref} vref_hold=1u vref_back={vref}
@@ -79,7 +82,8 @@ DECK = """* model bench
 * power-up, core rail to 1.8 V, then down to v_hi and on to v_lo
 vvdda   vdda       0 pwl(0 {{vdda_0}} 10u {vdd} {{t_vdda}} {vdd} {{t_vdda+vdda_fall}} {{vdda_end}}
 + {{t_vdda+vdda_fall+vdda_hold}} {{vdda_end}} {{t_vdda+2*vdda_fall+vdda_hold}} {{vdda_back}})
-vvcore  vcore_src  0 pwl(0 {{vcore_0}} 15u {{vcore_0}} 25u 1.8 35u 1.8 40u {{v_hi}} 45u {{v_hi}} {{45u+t_fall}} {{v_lo}})
+vvcore  vcore_src  0 pwl(0 {{vcore_0}} {{15u+t_core}} {{vcore_0}} {{25u+t_core}} 1.8 {{35u+t_core}} 1.8
++ {{40u+t_core}} {{v_hi}} {{45u+t_core}} {{v_hi}} {{45u+t_core+t_fall}} {{v_lo}})
 vvref   vref_src   0 pwl(0 {{vref_0}} {{t_vref}} {{vref_0}} {{t_vref+vref_ramp}} {{vref_to}}
 + {{t_vref+vref_ramp+vref_hold}} {{vref_to}} {{t_vref+2*vref_ramp+vref_hold}} {{vref_back}})
 vtest   test_cmd   0 pwl(0 {{test_0}} {{t_test_on}} {{test_0}} {{t_test_on+10n}} {{test_on}} {{t_test_off}} {{test_on}} {{t_test_off+10n}} 0)
@@ -88,7 +92,7 @@ vforce  force_cmd  0 dc {{force_on}}
 .end
 """
 DEFAULTS = dict(ref_sel=0, test_on=0, follow_on=0, t_test_on="28u", t_test_off=1,
-                v_hi=1.70, v_lo=1.50, t_fall="40u",
+                v_hi=1.70, v_lo=1.50, t_fall="40u", t_core=0,
                 vdda_0=0, vcore_0=0, test_0=0, force_on=0,
                 t_vdda=1, vdda_fall="1m", vdda_hold=1,
                 vref_0=VREF, t_vref=1, vref_ramp="1u", vref_to=VREF, vref_hold="1u",
@@ -176,16 +180,19 @@ class Bench:
         return crossing(wave["time"], wave["rst_n"], self.vdd / 2, "fall", start=45e-6) - 45e-6
 
     def falling_threshold(self, code, internal=False):
-        bits = dict(code_bits(code), ref_sel=int(internal))
-        coarse = self.trip(dict(bits, v_hi=1.70, v_lo=1.50, t_fall="40u"), "85u")
+        """Coarse and fine falling threshold. On the on-chip reference the core
+        rail's stimulus starts later, after the bandgap has settled."""
+        delay = INTERNAL_DELAY if internal else 0.0
+        bits = dict(code_bits(code), ref_sel=int(internal), t_core=f"{delay * 1e6:.3f}u")
+        coarse = self.trip(dict(bits, v_hi=1.70, v_lo=1.50, t_fall="40u"), 78e-6, delay)
         fine = self.trip(dict(bits, v_hi=coarse + 0.008, v_lo=coarse - 0.004, t_fall="120u"),
-                         "165u")
+                         145e-6, delay)
         return coarse, fine
 
-    def trip(self, params, stop):
-        wave = self.run(params, stop)
-        released(wave, self.vdd, 44e-6, 45e-6, "before the ramp")
-        when = crossing(wave["time"], wave["rst_n"], self.vdd / 2, "fall", start=45e-6)
+    def trip(self, params, stop, delay):
+        wave = self.run(params, f"{(stop + delay) * 1e6:.3f}u")
+        released(wave, self.vdd, 44e-6 + delay, 45e-6 + delay, "before the ramp")
+        when = crossing(wave["time"], wave["rst_n"], self.vdd / 2, "fall", start=45e-6 + delay)
         return value_at(wave["time"], wave["vcore"], when)
 
     # -------------------------------------------------------------------------

@@ -16,12 +16,46 @@ vfollow follow_cmd 0 dc 0
 vforce  force_cmd  0 dc 0
 vhalf   half       0 dc {vdd/2}
 
+* breakpoint combs
+* Each pulse of equal levels puts a breakpoint every comb seconds for the
+* window that starts 1 us before its edge, and none elsewhere. Edges at 1 s
+* lie beyond the run.
+.param comb=5n window=2u edge1=1 edge2=1
+vcomb1 comb1 0 pulse(0 0 {edge1-1u} {comb} {comb} {comb} {4*comb} {window/(4*comb)})
+vcomb2 comb2 0 pulse(0 0 {edge2-1u} {comb} {comb} {comb} {4*comb} {window/(4*comb)})
+rcomb1 comb1 0 1meg
+rcomb2 comb2 0 1meg
+
 .control
 set num_threads=1
-save rst_n vref half
+save rst_n vref half vdda xdut.xout.ready xdut.xout.enable
 
+* locate READY's rise and the end of its blanking
 tran 50n 1040u 0 200n
+let ready_up = -1
+let enable_up = -1
+let ready_gap  = v(xdut.xout.ready) - v(vdda) / 2
+let enable_gap = v(xdut.xout.enable) - v(vdda) / 2
+meas tran ready_up  when ready_gap=0 rise=1
+meas tran enable_up when enable_gap=0 rise=1 from=$&ready_up
+set ready_at  = "$&ready_up"
+set enable_at = "$&enable_up"
+alterparam edge1 = $&ready_up
+alterparam edge2 = $&enable_up
+reset
+
+* release with both edges combed
+tran 50n 1040u 0 200n
+let ready_up = -1
+let enable_up = -1
+let ready_gap  = v(xdut.xout.ready) - v(vdda) / 2
+let enable_gap = v(xdut.xout.enable) - v(vdda) / 2
+meas tran ready_up  when ready_gap=0 rise=1
+meas tran enable_up when enable_gap=0 rise=1 from=$&ready_up
 meas tran vref_release find v(vref) when v(rst_n)=v(half) rise=1
+if (abs(ready_up - ($ready_at)) gt 0.9u) | (abs(enable_up - ($enable_at)) gt 0.9u)
+  echo "error: READY or the blanking moved out of its comb"
+end
 echo "vref_release_v = $&vref_release"
 .endc
 .end

@@ -1,6 +1,7 @@
 * hyst : falling and rising thresholds at trim code 1000b
 * One coarse pass down and up finds both trips, then a second pass crosses
-* each at 0.1 mV/us.
+* each at 0.1 mV/us. The second pass runs twice, the second time with both
+* trips combed.
 
 .include cells/hacbor_core.spice
 .include benches/hacbor_fixture.spice
@@ -18,6 +19,16 @@ vtest   test_cmd   0 dc 0
 vfollow follow_cmd 0 dc 0
 vforce  force_cmd  0 dc 0
 vhalf   half       0 dc {vdd/2}
+
+* breakpoint combs
+* Each pulse of equal levels puts a breakpoint every comb seconds for the
+* window that starts 1 us before its edge, and none elsewhere. Edges at 1 s
+* lie beyond the run.
+.param comb=5n window=2u edge1=1 edge2=1
+vcomb1 comb1 0 pulse(0 0 {edge1-1u} {comb} {comb} {comb} {4*comb} {window/(4*comb)})
+vcomb2 comb2 0 pulse(0 0 {edge2-1u} {comb} {comb} {comb} {4*comb} {window/(4*comb)})
+rcomb1 comb1 0 1meg
+rcomb2 comb2 0 1meg
 
 .control
 set num_threads=1
@@ -41,10 +52,27 @@ alterparam t_f = 120u
 alterparam t_r = 120u
 reset
 
-* fine, 0.1 mV/us
+* fine, 0.1 mV/us, first to locate the trips
 tran 10n 305u 0 100n
+meas tran fall_located when v(rst_n)=v(half) fall=1 from=45u
+meas tran rise_located when v(rst_n)=v(half) rise=1 from=45u
+set fall_at = "$&fall_located"
+set rise_at = "$&rise_located"
+alterparam edge1 = $&fall_located
+alterparam edge2 = $&rise_located
+reset
+
+* fine again, both trips combed
+tran 10n 305u 0 100n
+let t_fall = -1
+let t_rise = -1
+meas tran t_fall when v(rst_n)=v(half) fall=1 from=45u
+meas tran t_rise when v(rst_n)=v(half) rise=1 from=45u
 meas tran fall_fine find v(vcore) when v(rst_n)=v(half) fall=1 from=45u
 meas tran rise_fine find v(vcore) when v(rst_n)=v(half) rise=1 from=45u
+if (abs(t_fall - ($fall_at)) gt 0.9u) | (abs(t_rise - ($rise_at)) gt 0.9u)
+  echo "error: a trip moved out of its comb"
+end
 let hyst = (rise_fine - fall_fine) * 1000
 echo "fall_v = $&fall_fine"
 echo "rise_v = $&rise_fine"

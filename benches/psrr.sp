@@ -17,6 +17,14 @@ vfollow follow_cmd 0 dc 0
 vforce  force_cmd  0 dc 0
 vhalf   half       0 dc {vdd/2}
 
+* breakpoint comb
+* A pulse of equal levels puts a breakpoint every comb seconds for the window
+* that starts 1 us before its edge, and none elsewhere. An edge at 1 s lies
+* beyond the run.
+.param comb=5n window=2u edge1=1
+vcomb1 comb1 0 pulse(0 0 {edge1-1u} {comb} {comb} {comb} {4*comb} {window/(4*comb)})
+rcomb1 comb1 0 1meg
+
 .control
 set num_threads=1
 save rst_n vcore half
@@ -31,17 +39,41 @@ alterparam v_lo = $&v_stop
 alterparam t_fall = 160u
 reset
 
+* Each fine ramp runs first to locate its trip, then again with the trip
+* combed.
+
 * fine, quiet supply
 tran 10n 205u 0 50n
+meas tran quiet_located when v(rst_n)=v(half) fall=1 from=45u
+set trip_at = "$&quiet_located"
+alterparam edge1 = $&quiet_located
+reset
+tran 10n 205u 0 50n
+let t_trip = -1
+meas tran t_trip when v(rst_n)=v(half) fall=1 from=45u
 meas tran v_quiet find v(vcore) when v(rst_n)=v(half) fall=1 from=45u
+if abs(t_trip - ($trip_at)) gt 0.9u
+  echo "error: the quiet trip moved out of its comb"
+end
 echo "quiet_v = $&v_quiet"
 set quiet = "$&v_quiet"
 alterparam rip_amp = 0.15
+alterparam edge1 = 1
 reset
 
 * fine, 300 mV pp on VDDA
 tran 10n 205u 0 20n
+meas tran ripple_located when v(rst_n)=v(half) fall=1 from=45u
+set trip_at = "$&ripple_located"
+alterparam edge1 = $&ripple_located
+reset
+tran 10n 205u 0 20n
+let t_trip = -1
+meas tran t_trip when v(rst_n)=v(half) fall=1 from=45u
 meas tran v_ripple find v(vcore) when v(rst_n)=v(half) fall=1 from=45u
+if abs(t_trip - ($trip_at)) gt 0.9u
+  echo "error: the trip under ripple moved out of its comb"
+end
 let shift = (v_ripple - $quiet) * 1000
 echo "ripple_v = $&v_ripple"
 echo "shift_mv = $&shift"

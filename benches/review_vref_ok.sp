@@ -36,7 +36,7 @@ let ready_up = -1
 let enable_up = -1
 let ready_gap  = v(xdut.xout.ready) - v(vdda) / 2
 let enable_gap = v(xdut.xout.enable) - v(vdda) / 2
-meas tran ready_up  when ready_gap=0 rise=1
+meas tran ready_up  when ready_gap=0 rise=1 from=10u
 meas tran enable_up when enable_gap=0 rise=1 from=$&ready_up
 set ready_at  = "$&ready_up"
 set enable_at = "$&enable_up"
@@ -50,7 +50,7 @@ let ready_up = -1
 let enable_up = -1
 let ready_gap  = v(xdut.xout.ready) - v(vdda) / 2
 let enable_gap = v(xdut.xout.enable) - v(vdda) / 2
-meas tran ready_up  when ready_gap=0 rise=1
+meas tran ready_up  when ready_gap=0 rise=1 from=10u
 meas tran enable_up when enable_gap=0 rise=1 from=$&ready_up
 meas tran vref_release find v(vref) when v(rst_n)=v(half) rise=1
 if (abs(ready_up - ($ready_at)) gt 0.9u) | (abs(enable_up - ($enable_at)) gt 0.9u)

@@ -40,8 +40,11 @@ let ready_up = -1
 let enable_up = -1
 let ready_gap  = v(xdut.xout.ready) - v(vdda) / 2
 let enable_gap = v(xdut.xout.enable) - v(vdda) / 2
-meas tran ready_up  when ready_gap=0 rise=1 from=10u
-meas tran enable_up when enable_gap=0 rise=1 from=$&ready_up
+meas tran ready_top max ready_gap from=10u to=1060u
+if ready_top gt 0
+  meas tran ready_up  when ready_gap=0 rise=1 from=10u
+  meas tran enable_up when enable_gap=0 rise=1 from=$&ready_up
+end
 set ready_at  = "$&ready_up"
 set enable_at = "$&enable_up"
 if ready_up gt 0
@@ -56,8 +59,11 @@ let ready_up = -1
 let enable_up = -1
 let ready_gap  = v(xdut.xout.ready) - v(vdda) / 2
 let enable_gap = v(xdut.xout.enable) - v(vdda) / 2
-meas tran ready_up  when ready_gap=0 rise=1 from=10u
-meas tran enable_up when enable_gap=0 rise=1 from=$&ready_up
+meas tran ready_top max ready_gap from=10u to=1060u
+if ready_top gt 0
+  meas tran ready_up  when ready_gap=0 rise=1 from=10u
+  meas tran enable_up when enable_gap=0 rise=1 from=$&ready_up
+end
 if (abs(ready_up - ($ready_at)) gt 0.9u) | (abs(enable_up - ($enable_at)) gt 0.9u)
   echo "error: READY or the blanking moved out of its comb"
 end
@@ -78,8 +84,11 @@ let ready_up = -1
 let enable_up = -1
 let ready_gap  = v(xdut.xout.ready) - v(vdda) / 2
 let enable_gap = v(xdut.xout.enable) - v(vdda) / 2
-meas tran ready_up  when ready_gap=0 rise=1 from=10u
-meas tran enable_up when enable_gap=0 rise=1 from=$&ready_up
+meas tran ready_top max ready_gap from=10u to=1060u
+if ready_top gt 0
+  meas tran ready_up  when ready_gap=0 rise=1 from=10u
+  meas tran enable_up when enable_gap=0 rise=1 from=$&ready_up
+end
 set ready_at  = "$&ready_up"
 set enable_at = "$&enable_up"
 if ready_up gt 0
@@ -94,8 +103,11 @@ let ready_up = -1
 let enable_up = -1
 let ready_gap  = v(xdut.xout.ready) - v(vdda) / 2
 let enable_gap = v(xdut.xout.enable) - v(vdda) / 2
-meas tran ready_up  when ready_gap=0 rise=1 from=10u
-meas tran enable_up when enable_gap=0 rise=1 from=$&ready_up
+meas tran ready_top max ready_gap from=10u to=1060u
+if ready_top gt 0
+  meas tran ready_up  when ready_gap=0 rise=1 from=10u
+  meas tran enable_up when enable_gap=0 rise=1 from=$&ready_up
+end
 if (abs(ready_up - ($ready_at)) gt 0.9u) | (abs(enable_up - ($enable_at)) gt 0.9u)
   echo "error: READY or the blanking moved out of its comb"
 end
@@ -115,8 +127,11 @@ let ready_up = -1
 let enable_up = -1
 let ready_gap  = v(xdut.xout.ready) - v(vdda) / 2
 let enable_gap = v(xdut.xout.enable) - v(vdda) / 2
-meas tran ready_up  when ready_gap=0 rise=1 from=10u
-meas tran enable_up when enable_gap=0 rise=1 from=$&ready_up
+meas tran ready_top max ready_gap from=10u to=1060u
+if ready_top gt 0
+  meas tran ready_up  when ready_gap=0 rise=1 from=10u
+  meas tran enable_up when enable_gap=0 rise=1 from=$&ready_up
+end
 set ready_at  = "$&ready_up"
 set enable_at = "$&enable_up"
 if ready_up gt 0
@@ -131,8 +146,11 @@ let ready_up = -1
 let enable_up = -1
 let ready_gap  = v(xdut.xout.ready) - v(vdda) / 2
 let enable_gap = v(xdut.xout.enable) - v(vdda) / 2
-meas tran ready_up  when ready_gap=0 rise=1 from=10u
-meas tran enable_up when enable_gap=0 rise=1 from=$&ready_up
+meas tran ready_top max ready_gap from=10u to=1060u
+if ready_top gt 0
+  meas tran ready_up  when ready_gap=0 rise=1 from=10u
+  meas tran enable_up when enable_gap=0 rise=1 from=$&ready_up
+end
 if (abs(ready_up - ($ready_at)) gt 0.9u) | (abs(enable_up - ($enable_at)) gt 0.9u)
   echo "error: READY or the blanking moved out of its comb"
 end

@@ -22,22 +22,74 @@ vtest   test_cmd   0 dc 0
 vfollow follow_cmd 0 dc 0
 vforce  force_cmd  0 dc 0
 
+* breakpoint combs
+* Each pulse of equal levels puts a breakpoint every comb seconds for the
+* window that starts 1 us before its edge, and none elsewhere. Edges at 1 s
+* lie beyond the run.
+.param comb=5n window=2u edge1=1 edge2=1 edge3=1
+vcomb1 comb1 0 pulse(0 0 {edge1-1u} {comb} {comb} {comb} {4*comb} {window/(4*comb)})
+vcomb2 comb2 0 pulse(0 0 {edge2-1u} {comb} {comb} {comb} {4*comb} {window/(4*comb)})
+vcomb3 comb3 0 pulse(0 0 {edge3-1u} {comb} {comb} {comb} {4*comb} {window/(4*comb)})
+rcomb1 comb1 0 1meg
+rcomb2 comb2 0 1meg
+rcomb3 comb3 0 1meg
+
 .control
 set num_threads=1
-save rst_n tm_rst_n vdda xdut.xout.ready
+save rst_n tm_rst_n vdda xdut.xout.ready xdut.xout.enable
 set failed = 0
 
 * TM_RST_N points left out around READY's fall, as in vdda_dip
 let tm_window = 50n
 
 * -----------------------------------------------------------------------------
+* latch edges
+* -----------------------------------------------------------------------------
+* READY and the blanking run on VDDA alone, so one short run at 200 ns steps
+* locates READY's rise, the end of its blanking and READY's fall for both
+* decays, which then run with those edges combed. READY falls by 250 us.
+tran 10n 260u 0 200n
+let located = vector(3) - 1
+let ready_up = -1
+let enable_up = -1
+let ready_down = -1
+let ready_gap  = v(xdut.xout.ready) - v(vdda) / 2
+let enable_gap = v(xdut.xout.enable) - v(vdda) / 2
+meas tran ready_up   when ready_gap=0 rise=1 from=5u
+meas tran enable_up  when enable_gap=0 rise=1 from=$&ready_up
+meas tran ready_down when ready_gap=0 fall=1 from=55u
+if (ready_up lt 0) | (enable_up lt 0) | (ready_down lt 0)
+  echo "error: READY's edges were not found"
+  set failed = 1
+end
+set ready_at  = "$&ready_up"
+set enable_at = "$&enable_up"
+set fall_at   = "$&ready_down"
+alterparam edge1 = $&ready_up
+alterparam edge2 = $&enable_up
+alterparam edge3 = $&ready_down
+reset
+
+* -----------------------------------------------------------------------------
 * decay, core rail at 1.55 V
 * -----------------------------------------------------------------------------
 tran 10n 1100u 0 50n
+let ready_up = -1
+let enable_up = -1
+let ready_gap  = v(xdut.xout.ready) - v(vdda) / 2
+let enable_gap = v(xdut.xout.enable) - v(vdda) / 2
+meas tran ready_up  when ready_gap=0 rise=1 from=5u
+meas tran enable_up when enable_gap=0 rise=1 from=$&ready_up
+if (abs(ready_up - ($ready_at)) gt 0.9u) | (abs(enable_up - ($enable_at)) gt 0.9u)
+  echo "error: READY's rise or its blanking moved out of its comb at 1.55 V"
+end
 meas tran rst_max max v(rst_n) from=10u to=1100u
 let ready_gap = v(xdut.xout.ready) - v(vdda) / 2
 let ready_fall = -1
 meas tran ready_fall when ready_gap=0 fall=1 from=55u
+if abs(ready_fall - ($fall_at)) gt 0.9u
+  echo "error: READY's fall moved out of its comb"
+end
 let edge = (time gt ready_fall - tm_window) & (time lt ready_fall + tm_window)
 let low = ((v(xdut.xout.ready) lt 0.9 * v(vdda)) | (v(vdda) lt 1.0)) & (edge eq 0)
 let tm_low = v(tm_rst_n) * low - 10 * (1 - low)
@@ -68,6 +120,9 @@ end
 let ready_gap = v(xdut.xout.ready) - v(vdda) / 2
 let ready_fall = -1
 meas tran ready_fall when ready_gap=0 fall=1 from=55u
+if abs(ready_fall - ($fall_at)) gt 0.9u
+  echo "error: READY's fall moved out of its comb"
+end
 let edge = (time gt ready_fall - tm_window) & (time lt ready_fall + tm_window)
 let low = ((v(xdut.xout.ready) lt 0.9 * v(vdda)) | (v(vdda) lt 1.0)) & (edge eq 0)
 let tm_low = v(tm_rst_n) * low - 10 * (1 - low)

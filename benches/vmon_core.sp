@@ -17,6 +17,8 @@ vtest   test_cmd  0      dc 0
 vfollow follow_cmd 0     dc 0
 vforce  force_cmd 0      dc 0
 bhalf   half      0      v = v(vdda) / 2
+.csparam decay_end  = {t_edge + t_fall}
+.csparam locate_end = {t_edge + (vdd - 2.6) / 3.3k}
 
 * breakpoint comb
 * A pulse of equal levels puts a breakpoint every comb seconds for the window
@@ -38,9 +40,10 @@ set failed = 0
 * -----------------------------------------------------------------------------
 * decay at 3.3 V/ms
 * -----------------------------------------------------------------------------
-* A short run at 200 ns steps locates READY's fall, which comes by 330 us at
-* every supply, and the decay runs again with that edge combed.
-tran 10n 340u 0 200n
+* A short run at 200 ns steps locates READY's fall, which comes before VDDA
+* reaches 2.6 V, and the decay runs again with that edge combed. Away from the
+* comb the decay keeps 100 ns steps, and it ends with the ramp at 0.9 V.
+tran 10n $&locate_end 0 200n
 let ready_fall = -1
 let ready_gap = v(xdut.xout.ready) - v(vdda) / 2
 meas tran ready_fall when ready_gap=0 fall=1 from=50u
@@ -49,7 +52,7 @@ if ready_fall gt 0
   alterparam edge1 = $&ready_fall
 end
 reset
-tran 10n 900u 0 50n
+tran 10n $&decay_end 0 100n
 let released = -1
 let t_assert = -1
 let t_end = -1
@@ -79,13 +82,14 @@ end
 * -----------------------------------------------------------------------------
 * step from 3.3 to 2.5 V in 10 ns
 * -----------------------------------------------------------------------------
-* The comb covers the step and the assertion after it.
+* The comb covers the step and the assertion after it, and the run keeps
+* 50 ns steps elsewhere.
 alterparam v_top = 3.3
 alterparam t_fall = 10n
 alterparam v_low = 2.5
 alterparam edge1 = 50.9u
 reset
-tran 1n 55u 0 10n
+tran 1n 55u 0 50n
 let released = -1
 let t_assert = -1
 meas tran released min v(rst_n) from=45u to=50u

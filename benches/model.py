@@ -85,17 +85,6 @@ vvref   vref_src   0 pwl(0 {{vref_0}} {{t_vref}} {{vref_0}} {{t_vref+vref_ramp}}
 vtest   test_cmd   0 pwl(0 {{test_0}} {{t_test_on}} {{test_0}} {{t_test_on+10n}} {{test_on}} {{t_test_off}} {{test_on}} {{t_test_off+10n}} 0)
 vfollow follow_cmd 0 pwl(0 {{test_0}} 30u {{test_0}} 30.01u {{follow_on}})
 vforce  force_cmd  0 dc {{force_on}}
-
-* breakpoint combs, each over the window that starts 1 us before its edge
-.param comb=5n window=2u edge1=1 edge2=1 edge3=1 edge4=1
-vcomb1  comb1      0 pulse(0 0 {{edge1-1u}} {{comb}} {{comb}} {{comb}} {{4*comb}} {{window/(4*comb)}})
-vcomb2  comb2      0 pulse(0 0 {{edge2-1u}} {{comb}} {{comb}} {{comb}} {{4*comb}} {{window/(4*comb)}})
-vcomb3  comb3      0 pulse(0 0 {{edge3-1u}} {{comb}} {{comb}} {{comb}} {{4*comb}} {{window/(4*comb)}})
-vcomb4  comb4      0 pulse(0 0 {{edge4-1u}} {{comb}} {{comb}} {{comb}} {{4*comb}} {{window/(4*comb)}})
-rcomb1  comb1      0 1meg
-rcomb2  comb2      0 1meg
-rcomb3  comb3      0 1meg
-rcomb4  comb4      0 1meg
 .end
 """
 DEFAULTS = dict(ref_sel=0, test_on=0, follow_on=0, t_test_on="28u", t_test_off=1,
@@ -103,16 +92,9 @@ DEFAULTS = dict(ref_sel=0, test_on=0, follow_on=0, t_test_on="28u", t_test_off=1
                 vdda_0=0, vcore_0=0, test_0=0, force_on=0,
                 t_vdda=1, vdda_fall="1m", vdda_hold=1,
                 vref_0=VREF, t_vref=1, vref_ramp="1u", vref_to=VREF, vref_hold="1u",
-                vref_back=VREF, edge1=1, edge2=1, edge3=1, edge4=1)
+                vref_back=VREF)
 SAVED = ("time", "pad", "rst_n", "vcore", "vdda", "vref", "test",
-         "xdut.tap", "xdut.xout.ready", "xdut.xout.vref_ok", "xdut.xout.enable")
-
-# Runs that read RST_N across a latch edge place a comb of breakpoints 5 ns
-# apart from 1 us before to 1 us after it. An edge that the run cannot know
-# ahead comes from a first run at the bench's own step, and the second run
-# must find it within 0.9 us of there.
-COMB_HALF = 1e-6
-COMB_SLIP = 0.9e-6
+         "xdut.tap", "xdut.xout.ready", "xdut.xout.vref_ok")
 
 
 def code_bits(code):
@@ -172,11 +154,8 @@ class Bench:
     # -------------------------------------------------------------------------
     # Core under test
     # -------------------------------------------------------------------------
-    def run(self, params, stop, step="10n", limit="100n", method="trap", edges=()):
-        if len(edges) > 4:
-            raise MeasureError(f"{len(edges)} edges to comb, the deck holds 4")
-        combs = {f"edge{index + 1}": f"{edge:.9e}" for index, edge in enumerate(edges)}
-        self.alter({**code_bits(OFFSET_CODE), **params, **combs})
+    def run(self, params, stop, step="10n", limit="100n", method="trap"):
+        self.alter({**code_bits(OFFSET_CODE), **params})
         self.session.command(f"option method={method}")
         self.session.command(f"tran {step} {stop} 0 {limit}")
         return {name: self.session.vector(name) for name in SAVED}
@@ -192,30 +171,21 @@ class Bench:
 
     def step_delay(self):
         wave = self.run(dict(v_hi=STEP_HIGH_V, v_lo=STEP_LOW_V, t_fall="10n"),
-                        "50u", step="1n", limit="20n", edges=(45e-6 + COMB_HALF,))
+                        "50u", step="1n", limit="20n")
         released(wave, self.vdd, 44e-6, 45e-6, "before the step")
-        delay = crossing(wave["time"], wave["rst_n"], self.vdd / 2, "fall", start=45e-6) - 45e-6
-        if delay > 2 * COMB_HALF:
-            raise MeasureError(f"RST_N fell {delay * 1e6:.3f} us after the step, past its comb")
-        return delay
+        return crossing(wave["time"], wave["rst_n"], self.vdd / 2, "fall", start=45e-6) - 45e-6
 
     def falling_threshold(self, code, internal=False):
         bits = dict(code_bits(code), ref_sel=int(internal))
         coarse = self.trip(dict(bits, v_hi=1.70, v_lo=1.50, t_fall="40u"), "85u")
         fine = self.trip(dict(bits, v_hi=coarse + 0.008, v_lo=coarse - 0.004, t_fall="120u"),
-                         "165u", combed=True)
+                         "165u")
         return coarse, fine
 
-    def trip(self, params, stop, combed=False):
-        """Core rail at RST_N's fall. A combed trip is first located at the bench's own step."""
-        edges = ()
-        if combed:
-            wave = self.run(params, stop)
-            edges = (crossing(wave["time"], wave["rst_n"], self.vdd / 2, "fall", start=45e-6),)
-        wave = self.run(params, stop, edges=edges)
+    def trip(self, params, stop):
+        wave = self.run(params, stop)
         released(wave, self.vdd, 44e-6, 45e-6, "before the ramp")
         when = crossing(wave["time"], wave["rst_n"], self.vdd / 2, "fall", start=45e-6)
-        within_comb(when, edges, "the trip")
         return value_at(wave["time"], wave["vcore"], when)
 
     # -------------------------------------------------------------------------
@@ -235,19 +205,12 @@ class Bench:
         return ramp(low, high, (high - low) / VREF_FINE_RATE * 1e6)
 
     def blanking(self):
-        """RST_N's fall after TEST falls, with TEST's edges and that fall combed."""
-        params = dict(test_on=1, v_hi=BLANK_CORE_V, v_lo=BLANK_CORE_V, t_fall="1u",
-                      t_test_on=f"{BLANK_TEST_ON_US}u", t_test_off=f"{BLANK_TEST_OFF_US}u")
-        stop = f"{BLANK_TEST_OFF_US + 10}u"
-        test_off = BLANK_TEST_OFF_US * 1e-6
-        wave = self.run(params, stop)
-        fall = crossing(wave["time"], wave["rst_n"], self.vdd / 2, "fall", start=test_off)
-        wave = self.run(params, stop, edges=(BLANK_TEST_ON_US * 1e-6, test_off, fall))
+        wave = self.run(dict(test_on=1, v_hi=BLANK_CORE_V, v_lo=BLANK_CORE_V, t_fall="1u",
+                             t_test_on=f"{BLANK_TEST_ON_US}u", t_test_off=f"{BLANK_TEST_OFF_US}u"),
+                        f"{BLANK_TEST_OFF_US + 10}u")
         released(wave, self.vdd, BLANK_TEST_ON_US * 1e-6 - 1e-6, BLANK_TEST_ON_US * 1e-6,
                  "when TEST rises")
-        within_comb(crossing(wave["time"], wave["rst_n"], self.vdd / 2, "fall", start=test_off),
-                    (fall,), "RST_N's fall after TEST")
-        return blank_time(wave, self.vdd, BLANK_HOLD_US * 1e-6, test_off)
+        return blank_time(wave, self.vdd, BLANK_HOLD_US * 1e-6, BLANK_TEST_OFF_US * 1e-6)
 
     def ready_release(self):
         """RST_N release after READY returns from the VDDA dip.
@@ -256,16 +219,11 @@ class Bench:
         latch, so this run integrates by Gear at a 20 ns limit.
         """
         stop = DIP_START_US + 2 * DIP_EDGE_US + DIP_HOLD_US + 10
-        params = dict(v_hi=1.8, v_lo=1.8, t_vdda=f"{DIP_START_US}u",
-                      vdda_fall=f"{DIP_EDGE_US}u", vdda_end=DIP_LOW_V,
-                      vdda_hold=f"{DIP_HOLD_US}u")
-        start = DIP_START_US * 1e-6
-        wave = self.run(params, f"{stop}u", step="2n", limit="20n", method="gear")
-        edges = ready_edges(wave, self.vdd, start)
-        wave = self.run(params, f"{stop}u", step="2n", limit="20n", method="gear", edges=edges)
-        for edge, again in zip(edges, ready_edges(wave, self.vdd, start)):
-            within_comb(again, (edge,), "READY's dip or the blanking after it")
-        return release_after_ready(wave, self.vdd, start)
+        wave = self.run(dict(v_hi=1.8, v_lo=1.8, t_vdda=f"{DIP_START_US}u",
+                             vdda_fall=f"{DIP_EDGE_US}u", vdda_end=DIP_LOW_V,
+                             vdda_hold=f"{DIP_HOLD_US}u"),
+                        f"{stop}u", step="2n", limit="20n", method="gear")
+        return release_after_ready(wave, self.vdd, DIP_START_US * 1e-6)
 
 
 # -----------------------------------------------------------------------------
@@ -277,21 +235,6 @@ def released(wave, vdd, start, stop, what):
     inside += [value_at(wave["time"], wave["rst_n"], when) for when in (start, stop)]
     if min(inside) < vdd / 2:
         raise MeasureError(f"RST_N at {min(inside):.3f} V {what}")
-
-
-def within_comb(when, edges, what):
-    """Fail unless when lies within COMB_SLIP of an edge that was combed."""
-    if edges and min(abs(when - edge) for edge in edges) > COMB_SLIP:
-        raise MeasureError(f"{what} at {when * 1e6:.3f} us lies outside its comb")
-
-
-def ready_edges(wave, vdd, start):
-    """READY's fall and return after start, and the end of the blanking after it."""
-    ready = ready_margin(wave)
-    fall = crossing(wave["time"], ready, 0.0, "fall", start=start)
-    back = crossing(wave["time"], ready, 0.0, "rise", start=fall)
-    enable = [value - vdda / 2 for value, vdda in zip(wave["xdut.xout.enable"], wave["vdda"])]
-    return fall, back, crossing(wave["time"], enable, 0.0, "rise", start=back)
 
 
 def ready_margin(wave):

@@ -48,6 +48,8 @@ let tm_window = 50n
 * READY and the blanking run on VDDA alone, so one short run at 200 ns steps
 * locates READY's rise, the end of its blanking and READY's fall for both
 * decays, which then run with those edges combed. READY falls by 250 us.
+* Away from the combs the decays take steps of up to 100 ns, which keeps a
+* run under 4 CPU minutes.
 tran 10n 260u 0 200n
 let located = vector(3) - 1
 let ready_up = -1
@@ -73,7 +75,7 @@ reset
 * -----------------------------------------------------------------------------
 * decay, core rail at 1.55 V
 * -----------------------------------------------------------------------------
-tran 10n 1100u 0 50n
+tran 10n 1100u 0 100n
 let ready_up = -1
 let enable_up = -1
 let ready_gap  = v(xdut.xout.ready) - v(vdda) / 2
@@ -108,7 +110,7 @@ echo "decay_155_tm_max_v = $&tm_max"
 * sentinel of -1 V stays if the crossing is not found.
 alterparam v_core = 1.8
 reset
-tran 10n 1100u 0 50n
+tran 10n 1100u 0 100n
 meas tran rst_before min v(rst_n) from=50u to=60u
 let gap = v(rst_n) - v(vdda) / 2
 let assert_vdda = -1

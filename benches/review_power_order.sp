@@ -41,47 +41,45 @@ rcomb6 comb6 0 1meg
 set num_threads=1
 save rst_n tm_rst_n vcore vdda half xdut.bias_ok xdut.xout.ready xdut.xout.enable
 
-* VDDA ramp of 10 us, first at 50 ns steps to locate READY's edges and the
-* ends of its blanking
+* VDDA ramp of 10 us, first at 50 ns steps to locate READY's rises and the
+* ends of their blanking. READY's return is looked for once VDDA is back
+* above 1.2 V, because both sit near 0 V while VDDA is off.
 tran 5n 200u 0 50n
-let edges = vector(5) - 1
+let edges = vector(4) - 1
 let ready_gap  = v(xdut.xout.ready) - v(vdda) / 2
 let enable_gap = v(xdut.xout.enable) - v(vdda) / 2
 meas tran ready_up   when ready_gap=0 rise=1 from=20u
 meas tran enable_up  when enable_gap=0 rise=1 from=$&ready_up
-meas tran ready_down when ready_gap=0 fall=1 from=110u
-meas tran ready_back when ready_gap=0 rise=1 from=$&ready_down
+meas tran ready_back when ready_gap=0 rise=1 from=155u
 meas tran enable_back when enable_gap=0 rise=1 from=$&ready_back
 let edges[0] = ready_up
 let edges[1] = enable_up
-let edges[2] = ready_down
-let edges[3] = ready_back
-let edges[4] = enable_back
+let edges[2] = ready_back
+let edges[3] = enable_back
 set located = ( $&edges )
 alterparam edge1 = $&ready_up
 alterparam edge2 = $&enable_up
-alterparam edge3 = $&ready_down
-alterparam edge4 = $&ready_back
-alterparam edge5 = $&enable_back
-alterparam edge6 = 100.5u
+alterparam edge3 = $&ready_back
+alterparam edge4 = $&enable_back
+alterparam edge5 = 100.5u
+alterparam edge6 = 130.5u
 reset
 
-* the same with those edges and the step at 100 us combed
+* the same with those edges, the step at 100 us and the VDDA drop at 130 us
+* combed
 tran 5n 200u 0 50n
 let ready_gap  = v(xdut.xout.ready) - v(vdda) / 2
 let enable_gap = v(xdut.xout.enable) - v(vdda) / 2
-let edges = vector(5) - 1
+let edges = vector(4) - 1
 meas tran ready_up   when ready_gap=0 rise=1 from=20u
 meas tran enable_up  when enable_gap=0 rise=1 from=$&ready_up
-meas tran ready_down when ready_gap=0 fall=1 from=110u
-meas tran ready_back when ready_gap=0 rise=1 from=$&ready_down
+meas tran ready_back when ready_gap=0 rise=1 from=155u
 meas tran enable_back when enable_gap=0 rise=1 from=$&ready_back
 let edges[0] = ready_up
 let edges[1] = enable_up
-let edges[2] = ready_down
-let edges[3] = ready_back
-let edges[4] = enable_back
-let first = vector(5)
+let edges[2] = ready_back
+let edges[3] = enable_back
+let first = vector(4)
 let index = 0
 foreach edge $located
   let first[index] = $edge
@@ -98,6 +96,9 @@ meas tran t_assert when v(rst_n)=v(half) fall=1 from=100u
 meas tran tm_drop max v(tm_rst_n) from=136u to=151u
 meas tran rst_back min v(rst_n) from=190u to=200u
 let delay = (t_assert - 100u) * 1e6
+if t_assert gt 101.5u
+  echo "error: RST_N fell after the comb of the step"
+end
 let ok_us = t_ok * 1e6
 echo "ready_us = $&ok_us"
 echo "tm_before_max_v = $&tm_before"

@@ -48,10 +48,9 @@ let tm_window = 50n
 * READY and the blanking run on VDDA alone, so one short run at 200 ns steps
 * locates READY's rise, the end of its blanking and READY's fall for both
 * decays, which then run with those edges combed. READY falls by 250 us.
-* Away from the combs the decays take steps of up to 100 ns, which keeps a
+* Away from the combs the decays take steps of up to 200 ns, which keeps a
 * run under 4 CPU minutes.
 tran 10n 260u 0 200n
-let located = vector(3) - 1
 let ready_up = -1
 let enable_up = -1
 let ready_down = -1
@@ -75,7 +74,7 @@ reset
 * -----------------------------------------------------------------------------
 * decay, core rail at 1.55 V
 * -----------------------------------------------------------------------------
-tran 10n 1100u 0 100n
+tran 10n 1100u 0 200n
 let ready_up = -1
 let enable_up = -1
 let ready_gap  = v(xdut.xout.ready) - v(vdda) / 2
@@ -108,9 +107,13 @@ echo "decay_155_tm_max_v = $&tm_max"
 * -----------------------------------------------------------------------------
 * The VDDA level at assertion is where RST_N falls below half of VDDA. Its
 * sentinel of -1 V stays if the crossing is not found.
+* With the core rail at 1.8 V the latch is cleared from 25 us, and TM_RST_N
+* counts only while READY is low, so READY's rise needs no comb here.
 alterparam v_core = 1.8
+alterparam edge1 = 1
+alterparam edge2 = 1
 reset
-tran 10n 1100u 0 100n
+tran 10n 1100u 0 200n
 meas tran rst_before min v(rst_n) from=50u to=60u
 let gap = v(rst_n) - v(vdda) / 2
 let assert_vdda = -1

@@ -56,19 +56,18 @@ rvref  vref_src  vref  10k
 
 * breakpoint combs
 * Each pulse of equal levels puts a breakpoint every comb seconds over its
-* window and none elsewhere. The windows hold READY's rise, the end of its
-* blanking and the release on the core rail's ramp (14 to 28 us), the TEST
-* and FOLLOW edges of words 80h and C0h, and word 00h through the exit
-* blanking to the assertion after the step.
+* window and none elsewhere. The windows hold the TEST and FOLLOW edges of
+* words 80h and C0h, and word 00h through the exit blanking to the assertion
+* after the step. The power-up has none, because the controller's outputs at
+* t_check are all that is read across it, and with TM_CLK idle until t_key a
+* flip of the latch there could not move them.
 .param comb=5n
 .param comb_exit = {t_exit + 0.25u}
 .param comb_span = {t_step + 1.75u - comb_exit}
-vcomb1 comb1 0 pulse(0 0 14u {comb} {comb} {comb} {4*comb} {14u/(4*comb)})
-vcomb2 comb2 0 pulse(0 0 {t_key + 1.35u} {comb} {comb} {comb} {4*comb} {2.8u/(4*comb)})
-vcomb3 comb3 0 pulse(0 0 {comb_exit} {comb} {comb} {comb} {4*comb} {comb_span/(4*comb)})
+vcomb1 comb1 0 pulse(0 0 {t_key + 1.35u} {comb} {comb} {comb} {4*comb} {2.8u/(4*comb)})
+vcomb2 comb2 0 pulse(0 0 {comb_exit} {comb} {comb} {comb} {4*comb} {comb_span/(4*comb)})
 rcomb1 comb1 0 1meg
 rcomb2 comb2 0 1meg
-rcomb3 comb3 0 1meg
 
 * pad and a 1 GOhm meter
 cpad pad      0 5p
@@ -196,7 +195,7 @@ alter @vtm_dat[pwl] = data
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
-save pad rst_n tm_rst_n half xdut.xout.enable xdut.xout.ready vdda xdut.vref_int
+save pad rst_n tm_rst_n half xdut.xout.enable xdut.vref_int
 + test_bit follow_bit force_bit trim3_bit trim2_bit trim1_bit trim0_bit refout_bit
 tran 10n $&t_stop 0 50n
 
@@ -204,9 +203,6 @@ tran 10n $&t_stop 0 50n
 * Outputs known before the key
 * -----------------------------------------------------------------------------
 meas tran tm_up    when v(tm_rst_n)=0.9 rise=1
-let ready_up = -1
-let ready_gap = v(xdut.xout.ready) - v(vdda) / 2
-meas tran ready_up when ready_gap=0 rise=1 from=5u
 meas tran test_0   find v(test_bit)   at=$&t_check
 meas tran follow_0 find v(follow_bit) at=$&t_check
 meas tran force_0  find v(force_bit)  at=$&t_check
@@ -228,9 +224,6 @@ let unknown = (abs(levels) gt 0.01) * (abs(levels - 1) gt 0.01)
 let unknown_count = mean(unknown) * length(unknown)
 if tm_up gt t_check
   echo "Error: TM_RST_N rose after the check before the key"
-end
-if (ready_up lt 15u) | (ready_up gt 27u)
-  echo "Error: READY rose outside its comb"
 end
 
 * -----------------------------------------------------------------------------

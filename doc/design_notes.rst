@@ -434,8 +434,9 @@ READY, to 0.0013 V at ff_hot.
 With a 50 ns maximum step, ``vdda_dip`` at ff_hot showed a 1.5 us RST_N pulse
 to 3.76 V with VCORE at 1.55 V, when READY returned after the loss of 4.10.
 At a 5 ns step the latch holds, as in 4.5. The dip runs of ``vdda_dip`` use
-a 5 ns maximum step and its decay runs 50 ns. Note that
-``review_power_order`` drops VDDA at a 50 ns maximum step.
+a 5 ns maximum step. The decays, now in ``vdda_decay``, and the VDDA drop and
+return of ``review_power_order`` hold 5 ns near READY's edges by combs of
+breakpoints (6.8).
 
 4.12 VDDA below its range
 -------------------------
@@ -683,45 +684,72 @@ steps, against a limit of 1.5 us. At 1 ns a run of ``ramp_fast`` takes 79
 to 103 s of CPU and one of ``resp`` 131 to 159 s, against 5 s before.
 
 The benches of ``signoff/hacbor.toml`` that read the latch, RST_N or
-TM_RST_N across an edge are given below with the step they run at.
+TM_RST_N across an edge are given below, with the largest step near those
+edges and elsewhere. A comb places breakpoints 5 ns apart from 1 us before to
+1 us after its edge.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 44 26
+   :widths: 24 40 18 18
 
    * - Bench
      - Edges the latch sees
-     - Largest step
+     - Near the edges
+     - Elsewhere
    * - ramp_fast, resp, supply
      - READY's rise, the trip
+     - 5 ns
      - 5 ns
    * - ripple
      - READY's rise, 100 MHz ripple at the threshold
      - 1 ns
+     - 1 ns
    * - vdda_dip
      - READY's fall and return
      - 5 ns (Gear)
-   * - thr, hyst, psrr, review_lag
-     - READY's rise, the trip and release on slow VCORE ramps
-     - 20 to 100 ns
-   * - ramp_slow
-     - READY's rise, the release
-     - 500 ns
+     - 5 ns
    * - review_latch_state, review_tm_exit, review_tm_exit_near, review_force
      - latch preset, TEST and FORCE edges
      - 5 ns
-   * - review_power_order, review_vref_absent, review_vref_late, review_vref_ok
-     - VDDA, VREF and VCORE in either order
-     - 50 to 500 ns
-   * - vdda_decay, vmon_core
-     - READY's fall on VDDA decays, steps and ripple
-     - 10 to 50 ns
+     - 5 ns
+   * - ramp_slow
+     - READY's rise, the release
+     - 5 ns comb to 40 us
+     - 500 ns
+   * - thr, hyst, psrr, review_lag
+     - the trip and release on the fine ramps, both ramps of review_lag
+     - 5 ns comb
+     - 100 ns (20 ns under ripple)
+   * - review_power_order
+     - READY's rise and blanking after each VDDA ramp, the core-rail step,
+       the VDDA drop
+     - 5 ns comb
+     - 50 ns, 500 ns on the 1 ms ramp
+   * - review_vref_late, review_vref_ok
+     - READY's rise on the VREF ramp, the end of its blanking
+     - 5 ns comb
+     - 500 ns, 200 ns
+   * - review_vref_absent
+     - none, READY stays low
+     - 
+     - 50 ns, 500 ns on the 1 ms ramp
+   * - vdda_decay
+     - READY's rise and blanking (core rail at 1.55 V), READY's fall on the
+       decay
+     - 5 ns comb (Gear)
+     - 200 ns
+   * - vmon_core
+     - READY's fall on the decay, the VDDA step
+     - 5 ns comb
+     - 100 ns decay, 50 ns step, 20 ns ripple
    * - testmode
-     - TEST edges, the word 00h
+     - TEST and FOLLOW edges, word 00h, the exit blanking, the step
+     - 5 ns comb
      - 50 ns
    * - model
-     - READY's return after the VDDA dip
-     - 20 ns (Gear)
+     - the step, TEST's edges, the fine trips, READY's dip and return
+     - not bounded
+     - 20 to 100 ns
 
 A breakpoint comb (a PULSE source of equal levels with a pulse count, which
 ngspice honours only inside its window) cuts the step and the order after
@@ -732,7 +760,7 @@ READY took 65 s, so windows save nothing in these benches. Gear at a 100 ns
 limit is slower than at 5 ns on this circuit (65 s against 42 s for
 ``ramp_fast``). ``ramp_fast``, ``resp``, ``supply`` and the four review
 benches of the latch preset, TEST and FORCE edges therefore hold the step to
-5 ns over the whole run. The other rows of the table above are still open.
+5 ns over the whole run.
 
 The figures at ss_hot_rlo at 5 ns and with the step divided by ten are given
 below. The 5 ns column of ``resp`` is at commit 88dfe4d, and that of
@@ -776,6 +804,253 @@ The latch holds in every run. The assertion delay of ``resp`` moves by
 the 1 ns, 20 ns and 0.1 ns runs above, so the figure itself carries about
 10 ns of step noise. The ramp_fast figures at 5 ns lie within 1.5 % of those
 at 1 ns and 0.1 ns above.
+
+In the longer benches a step of 5 ns over the whole run would pass 4 CPU
+minutes, and the edges move with the corner (READY's rise on a late VREF,
+READY's fall on a VDDA decay, a trip on a slow ramp). Such a run is made
+twice. The first run, at the bench's own step, locates the edges. The second
+places a comb on each of them and gives the figures, and it reports an error
+if an edge lies more than 0.9 us from where the first run found it. Edges at
+times that the stimulus sets (a step, a VDDA drop, a word of the controller)
+are combed in a single run. A comb of 2 us adds about 1,700 time points,
+some 10 s of CPU at ss_hot_rlo.
+
+Some edges are left without a comb, for these reasons:
+
+* In ``thr``, ``hyst``, ``psrr``, ``review_lag`` and the step and ripple runs
+  of ``vmon_core``, RST_N is read only from 40 us, and the core rail stands
+  above both thresholds from 25 to at least 35 us. That holds the latch's
+  clear input active whatever state a step left it in at READY's rise, so
+  the power-up needs no comb there.
+* The coarse ramps of ``thr``, ``hyst`` and ``psrr`` only place the fine ramp,
+  which spans 12 or 16 mV about the coarse trip, and keep their step.
+* The 1 ms ramp of ``review_power_order`` is read only until BIAS_OK rises,
+  before READY can rise.
+* ``testmode`` reads only the controller's outputs across the power-up, at
+  27 us, and TM_CLK is idle until 28 us, so a flip of the latch at READY's
+  rise could not move them. READY rises at 7.9 us with REF_SEL high and at
+  17.1 us with it low at tt, so a fixed comb there would also have to be
+  wide.
+* With the core rail at 1.8 V, ``vdda_decay`` counts TM_RST_N only while
+  READY is low, and the latch's clear input is active from 25 us, so that
+  decay combs READY's fall alone.
+* In ``review_vref_absent`` READY never rises, so the latch is held tripped
+  through both runs. The bench reports an error if READY passes half of
+  VDDA by 0.25 V.
+* The ripple run of ``vmon_core`` reports an error if READY falls below half
+  of VDDA, where it would need a comb. READY's lowest point there is 1.5 V
+  above half of VDDA at ss_hot_rlo.
+
+Away from their combs ``vdda_decay`` now takes steps of up to 200 ns and the
+decay of ``vmon_core`` 100 ns, in place of 50 ns, and ``vmon_core`` ends its
+decay where the ramp stops at 0.9 V. The step run of ``vmon_core`` takes
+50 ns away from its comb, in place of 10 ns. With the combs added to the old
+steps a run took 265 s (``vmon_core``) and 316 s (``vdda_decay``) of CPU at
+ss_hot_rlo, both at commit cd8457a, and ``vdda_decay`` still took 254 s at
+100 ns (commit bc664fb). The figures of ``vdda_decay`` at those commits are
+given with the others below.
+
+The model bench is not bounded. As it stands it takes 243 s of CPU at tt
+(``signoff sim signoff/hacbor.toml model --corner tt`` at commit 197469d),
+and combs on the step, the blanking, the four fine trips and READY's dip,
+with a first run for each edge that moves, add about 29,000 time points to
+its transistor runs. At ss_hot_rlo that version
+(commit 6ba6013, since reverted) had taken 385 s of CPU when its threshold
+run with REF_SEL high stopped with RST_N at 0 V before the ramp. That stop
+comes from the on-chip mode (design review F2 and F3) and not from the step,
+so the model bench gives no figures at ss_hot_rlo with or without combs.
+
+The figures at ss_hot_rlo with the committed combs (5 ns) and with only the
+comb divided by ten (0.5 ns) are given below. Each bench was run with
+``signoff sim crossings/hacbor_crossings.toml BENCH --corner ss_hot_rlo
+--schematic``, at the commit named, and the second column comes from the
+deck that run wrote, with ``comb`` set to 0.5 ns and run with ``ngspice -b``
+in a scratch folder. ``review_vref_absent`` has no comb, so its second column
+divides both of its maximum steps by ten. The CPU time is that of the
+committed run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (bench, commit)
+     - 5 ns
+     - 0.5 ns
+     - Limit
+     - CPU (s)
+   * - fall_v (thr, fff0bbe), V
+     - 1.62121
+     - 1.62121
+     - 1.575 to 1.665
+     - 53
+   * - fall_v (hyst, 579bf52), V
+     - 1.62121
+     - 1.62121
+     - 
+     - 70
+   * - rise_v (hyst, 579bf52), V
+     - 1.65267
+     - 1.65267
+     - 
+     - 
+   * - hyst_mv (hyst, 579bf52), mV
+     - 31.459
+     - 31.456
+     - 20 to 45
+     - 
+   * - quiet_v (psrr, 579bf52), V
+     - 1.62119
+     - 1.62121
+     - 
+     - 160
+   * - ripple_v (psrr, 579bf52), V
+     - 1.62168
+     - 1.62168
+     - 
+     - 
+   * - shift_mv (psrr, 579bf52), mV
+     - 0.487
+     - 0.469
+     - -5 to 5
+     - 
+   * - fall_1mv_v (review_lag, 579bf52), V
+     - 1.62061
+     - 1.62062
+     - 
+     - 75
+   * - fall_01mv_v (review_lag, 579bf52), V
+     - 1.62121
+     - 1.62121
+     - 
+     - 
+   * - lag_mv (review_lag, 579bf52), mV
+     - 0.599
+     - 0.592
+     - -2 to 2
+     - 
+   * - vref_release_v (review_vref_ok, fff0bbe), V
+     - 0.951971
+     - 0.951971
+     - 0.80 to 0.95
+     - 98
+   * - held_v (review_vref_late, cd8457a), mV
+     - 2.832
+     - 2.832
+     - at most 300
+     - 155
+   * - tm_held_v (review_vref_late, cd8457a), mV
+     - 0.056
+     - 0.069
+     - 
+     - 
+   * - held_145_v (review_vref_late, cd8457a), mV
+     - 2.832
+     - 2.832
+     - at most 300
+     - 
+   * - held_low_vdda_v (review_vref_late, cd8457a), mV
+     - 3.520
+     - 3.520
+     - at most 300
+     - 
+   * - fast_held_v (review_vref_absent, 861e033), mV
+     - 4.531
+     - 4.613
+     - at most 300
+     - 23
+   * - fast_tm_max_v (review_vref_absent, 861e033), mV
+     - 0.010
+     - 0.010
+     - at most 300
+     - 
+   * - slow_held_v (review_vref_absent, 861e033), mV
+     - 2.836
+     - 4.531
+     - at most 300
+     - 
+   * - decay_assert_vdda_v (vmon_core, 861e033), V
+     - 2.7883
+     - 2.7883
+     - 
+     - 82
+   * - decay_rst_max_v (vmon_core, 861e033), V
+     - -9.5e-9
+     - -9.5e-9
+     - -0.05 to 0.3
+     - 
+   * - step_delay_us (vmon_core, 861e033), us
+     - 0.57889
+     - 0.57889
+     - at most 2
+     - 
+   * - ripple_rst_min_v (vmon_core, 861e033), V
+     - 3.00002
+     - 3.00002
+     - at least 2.7
+     - 
+   * - tm_before_max_v (review_power_order, c5f439c), V
+     - 0.01378
+     - 0.01378
+     - at most 0.3
+     - 224
+   * - tm_ready_min_v (review_power_order, c5f439c), V
+     - 1.69995
+     - 1.69995
+     - at least 1.5
+     - 
+   * - step_delay_us (review_power_order, c5f439c), us
+     - 0.2155
+     - 0.2155
+     - at most 1.5
+     - 
+   * - tm_drop_max_v (review_power_order, c5f439c), V
+     - 3.4e-8
+     - 3.5e-8
+     - at most 0.3
+     - 
+   * - rst_back_min_v (review_power_order, c5f439c), V
+     - 3.000
+     - 3.000
+     - at least 3.0
+     - 
+   * - decay_155_rst_max_v (vdda_decay, 9e8a3b6), V
+     - 8.2e-6
+     - 1.4e-5
+     - -0.05 to 0.3
+     - 120
+   * - decay_155_tm_max_v (vdda_decay, 9e8a3b6), V
+     - 0.01179
+     - 0.01179
+     - -0.05 to 0.3
+     - 
+   * - decay_18_assert_vdda_v (vdda_decay, 9e8a3b6), V
+     - 2.7883
+     - 2.7883
+     - 
+     - 
+   * - decay_18_tm_max_v (vdda_decay, 9e8a3b6), V
+     - 0.01114
+     - 0.01114
+     - -0.05 to 0.3
+     - 
+   * - decay_18_tm_delay_ns (vdda_decay, 9e8a3b6), ns
+     - 2.1
+     - 2.1
+     - 
+     - 
+TESTMODE_ROWS
+
+At 50 and 100 ns away from the combs (commits cd8457a and bc664fb)
+``vdda_decay`` read 0.01191 and 0.01188 V for ``decay_155_tm_max_v``, 0.01217
+and 0.01208 V for ``decay_18_tm_max_v``, and the same 2.7883 V and 2.1 ns.
+
+No figure moves by more than 1 % of its limit. The largest change is that of
+``slow_held_v`` in ``review_vref_absent``, 1.7 mV against 300 mV, where the
+finer step catches more of RST_N's rise with VDDA during the power-up, as
+the 10 us ramp already shows. ``review_vref_ok`` reads 0.951971 V at
+ss_hot_rlo with either comb, above its limit of 0.95 V, against 0.896 to
+0.906 V at the seven corners of section 7. The miss does not follow the step
+and is listed in signoff/pending.
 
 The benches below see no latch edge: ``startup`` and ``ready_startup`` read
 the bias and the readiness loop, ``follower``, ``trim`` and

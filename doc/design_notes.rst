@@ -866,8 +866,10 @@ comb divided by ten (0.5 ns) are given below. Each bench was run with
 --schematic``, at the commit named, and the second column comes from the
 deck that run wrote, with ``comb`` set to 0.5 ns and run with ``ngspice -b``
 in a scratch folder. ``review_vref_absent`` has no comb, so its second column
-divides both of its maximum steps by ten. The CPU time is that of the
-committed run.
+divides both of its maximum steps by ten. The crossings configuration sets no
+REF_SEL, so ``testmode`` was run with it low (``--at ref_sel=0``) and not
+with it high.
+The CPU time is that of the committed run.
 
 .. list-table::
    :header-rows: 1
@@ -1038,7 +1040,36 @@ committed run.
      - 2.1
      - 
      - 
-TESTMODE_ROWS
+   * - reading_1000_v (testmode, 197469d), V
+     - 0.999161
+     - 0.999161
+     - 0.975 to 1.025
+     - 50
+   * - reading_0111_v (testmode, 197469d), V
+     - 1.00342
+     - 1.00342
+     - 0.979 to 1.029
+     - 
+   * - step_mv (testmode, 197469d), mV
+     - 4.2578
+     - 4.2578
+     - 4.0 to 4.65
+     - 
+   * - unknown_before_key (testmode, 197469d)
+     - 0
+     - 0
+     - at most 0
+     - 
+   * - exit_blanking_us (testmode, 197469d), us
+     - 1.213
+     - 1.2131
+     - 
+     - 
+   * - exit_delay_us (testmode, 197469d), us
+     - 0.2155
+     - 0.2155
+     - at most 1.5
+     - 
 
 At 50 and 100 ns away from the combs (commits cd8457a and bc664fb)
 ``vdda_decay`` read 0.01191 and 0.01188 V for ``decay_155_tm_max_v``, 0.01217

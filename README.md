@@ -258,6 +258,34 @@ ramp_fast, 61 to 93 s for resp, 63 to 85 s for supply, 82 s for
 review_force and 146 s for review_latch_state at tt, in place of the times
 below.
 
+Since commit 197469d the other benches that read the latch across an edge
+place combs of breakpoints 5 ns apart on those edges, most of them after a
+first run that locates the edges (design notes 6.8). The CPU time of one run
+of each is given below, from `/usr/bin/time` around `signoff sim` with one
+run at a time. A bench with several runs a corner (thr 16 samples, review_vref_ok
+three supplies, testmode both REF_SEL levels) is given as the mean of its
+runs. The ss_hot_rlo column comes from the crossings configuration on the
+schematics, the others from signoff/hacbor.toml. Where a row does not run
+at a corner, the bench was not timed there.
+
+| Bench | tt | ss_cold | ff_hot | ss_hot_rlo |
+|---|---|---|---|---|
+| thr | 51 | 31 | 50 | 53 |
+| hyst | 58 | 50 | 74 | 70 |
+| psrr | 187 | | | 160 |
+| review_lag | 57 | 48 | | 75 |
+| review_power_order | 99 | | | 224 |
+| review_vref_absent | 26 | | | 23 |
+| review_vref_late | 134 | 121 | 123 | 155 |
+| review_vref_ok | 75 | 56 | 70 | 98 |
+| vdda_decay | 86 | 130 | 118 | 120 |
+| vmon_core | 99 | 95 | 111 | 82 |
+| testmode | 67 | 72 | 76 | 50 |
+| model | 243 | | | |
+
+The model bench is unchanged and already takes more than 4 CPU minutes at
+tt, which signoff/pending lists.
+
 | Bench | Runs | Time (s) |
 |---|---|---|
 | thr | 3 corners x 16 samples | 302 |

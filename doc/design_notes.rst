@@ -714,7 +714,7 @@ edges and elsewhere. A comb places breakpoints 5 ns apart from 1 us before to
      - 5 ns
    * - ramp_slow
      - READY's rise, the release
-     - 5 ns comb to 40 us
+     - 5 ns comb to 40 us and on the release
      - 500 ns
    * - thr, hyst, psrr, review_lag
      - the trip and release on the fine ramps, both ramps of review_lag
@@ -764,11 +764,14 @@ benches of the latch preset, TEST and FORCE edges therefore hold the step to
 
 The figures at ss_hot_rlo at 5 ns and with the step divided by ten are given
 below. The 5 ns column of ``resp`` is at commit 88dfe4d, and that of
-``ramp_fast`` from a copy of its 1 ns deck with only the step changed. A run at 0.5 ns over the whole
-ramp does not fit in 4 CPU minutes, so the last column keeps 5 ns elsewhere
-and holds 0.5 ns by combs from 1 us before to 1 us after READY's rise and
-the end of the blanking, over the rising rail from 23 to 25.5 us, and from
-49.9 to 50.7 us around the step.
+``ramp_fast`` at commit d85fb32, where its deck is that of 88dfe4d. A run at
+0.5 ns over the whole ramp does not fit in 4 CPU minutes, so the last column
+keeps 5 ns elsewhere and holds 0.5 ns by combs. For ``resp`` they run from
+1 us before to 1 us after READY's rise and the end of the blanking, over the
+rising rail from 23 to 25.5 us, and from 49.9 to 50.7 us around the step.
+For ``ramp_fast`` they run from 18.5 to 22 us, over READY's rise (19.5 us)
+and the end of its blanking (20.7 us), and from 28.5 to 30.5 us, over the
+release (29.5 us).
 
 .. list-table::
    :header-rows: 1
@@ -787,23 +790,24 @@ the end of the blanking, over the rising rail from 23 to 25.5 us, and from
      - 3.000
      - 0
    * - highest RST_N below 1.5 V (ramp_fast), mV
-     - 4.58
-     - not run
-     - 
+     - 4.604
+     - 4.604
+     - 0
    * - release time (ramp_fast), us
-     - 9.502
-     - not run
-     - 
+     - 9.4978
+     - 9.4985
+     - 0.01 %
    * - VCORE at release (ramp_fast), V
-     - 1.7102
-     - not run
-     - 
+     - 1.70951
+     - 1.70964
+     - 0.01 %
 
 The latch holds in every run. The assertion delay of ``resp`` moves by
 9 ns, against a limit of 1.5 us, and lies within the 0.2158 to 0.2221 us of
 the 1 ns, 20 ns and 0.1 ns runs above, so the figure itself carries about
 10 ns of step noise. The ramp_fast figures at 5 ns lie within 1.5 % of those
-at 1 ns and 0.1 ns above.
+at 1 ns and 0.1 ns above, and the combs of 0.5 ns move them by less than
+1 ns and 0.2 mV.
 
 In the longer benches a step of 5 ns over the whole run would pass 4 CPU
 minutes, and the edges move with the corner (READY's rise on a late VREF,
@@ -812,8 +816,10 @@ twice. The first run, at the bench's own step, locates the edges. The second
 places a comb on each of them and gives the figures, and it reports an error
 if an edge lies more than 0.9 us from where the first run found it. Edges at
 times that the stimulus sets (a step, a VDDA drop, a word of the controller)
-are combed in a single run. A comb of 2 us adds about 1,700 time points,
-some 10 s of CPU at ss_hot_rlo.
+are combed in a single run. ``ramp_slow`` locates its release by the
+comparator's good output, which does not depend on the latch, in a first run
+without its power-up comb. A comb of 2 us adds about 1,700 time points, some
+10 s of CPU at ss_hot_rlo.
 
 Some edges are left without a comb, for these reasons:
 

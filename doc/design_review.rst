@@ -610,17 +610,16 @@ last column.
        hold the step to 5 ns over the whole run, ripple to 1 ns and
        vdda_dip to 5 ns. thr, hyst, psrr, review_lag, review_power_order,
        review_vref_late, review_vref_ok, vdda_decay, vmon_core, testmode
-       and the power-up of ramp_slow place combs of breakpoints 5 ns apart
-       on their latch edges, located by a first run where the corner moves
-       them. review_vref_absent has no latch edge, since READY stays low.
-       The model bench and ramp_slow's release are not bounded and are
-       listed in signoff/pending.
+       and ramp_slow place combs of breakpoints 5 ns apart on their latch
+       edges, located by a first run where the corner moves them.
+       review_vref_absent has no latch edge, since READY stays low. The
+       model bench is not bounded and is listed in signoff/pending.
      - The case was not reproduced: ramp_fast read 4.6 mV at 20, 50, 100
        and 200 ns at ss_hot_rlo. Design notes 6.8 give the step check at
        ss_hot_rlo (resp 0.2117 us at 5 ns, 0.2211 us at 0.5 ns near the
-       edges, and the benches with combs at 5 and 0.5 ns, every figure
-       within 1 % of its limit). ``make crossings`` runs ramp_fast at
-       ss_hot_rlo.
+       edges, ramp_fast within 1 ns and 0.2 mV, and the benches with combs
+       at 5 and 0.5 ns, every figure within 1 % of its limit).
+       ``make crossings`` runs ramp_fast at ss_hot_rlo.
    * - M2
      - testmode took about 8 CPU minutes a corner, and CI 16 minutes.
      - degrades

@@ -258,7 +258,7 @@ ramp_fast, 61 to 93 s for resp, 63 to 85 s for supply, 82 s for
 review_force and 146 s for review_latch_state at tt, in place of the times
 below.
 
-Since commit 197469d the other benches that read the latch across an edge
+Since commit d85fb32 the other benches that read the latch across an edge
 place combs of breakpoints 5 ns apart on those edges, most of them after a
 first run that locates the edges (design notes 6.8). The CPU time of one run
 of each is given below, from `/usr/bin/time` around `signoff sim` with one
@@ -274,6 +274,7 @@ at a corner, the bench was not timed there.
 | hyst | 58 | 50 | 74 | 70 |
 | psrr | 187 | | | 160 |
 | review_lag | 57 | 48 | | 75 |
+| ramp_slow | 150 | | | 135 |
 | review_power_order | 99 | | | 224 |
 | review_vref_absent | 26 | | | 23 |
 | review_vref_late | 134 | 121 | 123 | 155 |

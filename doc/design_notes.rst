@@ -771,7 +771,16 @@ keeps 5 ns elsewhere and holds 0.5 ns by combs. For ``resp`` they run from
 rising rail from 23 to 25.5 us, and from 49.9 to 50.7 us around the step.
 For ``ramp_fast`` they run from 18.5 to 22 us, over READY's rise (19.5 us)
 and the end of its blanking (20.7 us), and from 28.5 to 30.5 us, over the
-release (29.5 us).
+release (29.5 us). ``supply``, ``review_force`` and ``review_tm_exit`` share
+the first comb, and the second runs from 23.5 to 25.5 us over their release
+(25.0 us for ``supply`` at 1.7 V). ``review_force`` adds combs from 49.5 to
+51.5 us on FORCE's rise and from 54.5 to 57.5 us on its fall and the return
+at 55.0 us. ``review_tm_exit`` adds combs from 39.5 to 43 us on the TEST and
+FOLLOW edges, from 59.5 to 63 us on their fall and the exit blanking, and
+from 74.5 to 77 us on the step. These were run with ``signoff sim`` as above at
+commits 6f5a14c (``supply``) and 08e8281, where their decks are those of
+88dfe4d, and each 0.5 ns column comes from the deck that run wrote with only
+the combs added.
 
 .. list-table::
    :header-rows: 1
@@ -801,13 +810,50 @@ release (29.5 us).
      - 1.70951
      - 1.70964
      - 0.01 %
+   * - RST_N at 50 to 60 us (supply), V
+     - 3.000
+     - 3.000
+     - 0
+   * - VDDA current (supply), uA
+     - 36.336
+     - 36.336
+     - 0
+   * - core-rail current (supply), uA
+     - 4.7645
+     - 4.7645
+     - 0
+   * - highest RST_N with FORCE set (review_force), V
+     - 1.5e-8
+     - 1.2e-8
+     - 0
+   * - recovery after FORCE (review_force), us
+     - 0.0322
+     - 0.0345
+     - 7 %
+   * - lowest RST_N after FORCE (review_force), V
+     - 3.000
+     - 3.000
+     - 0
+   * - PAD in the follower (review_tm_exit), V
+     - 1.1103
+     - 1.1103
+     - 0
+   * - lowest RST_N after the exit (review_tm_exit), V
+     - 3.000
+     - 3.000
+     - 0
+   * - assertion delay (review_tm_exit), us
+     - 0.2117
+     - 0.2155
+     - 1.8 %
 
 The latch holds in every run. The assertion delay of ``resp`` moves by
 9 ns, against a limit of 1.5 us, and lies within the 0.2158 to 0.2221 us of
 the 1 ns, 20 ns and 0.1 ns runs above, so the figure itself carries about
 10 ns of step noise. The ramp_fast figures at 5 ns lie within 1.5 % of those
 at 1 ns and 0.1 ns above, and the combs of 0.5 ns move them by less than
-1 ns and 0.2 mV.
+1 ns and 0.2 mV. The recovery of ``review_force`` moves by 2.3 ns, against a
+limit of 1.5 us, and the assertion delay of ``review_tm_exit`` by 3.8 ns.
 
 In the longer benches a step of 5 ns over the whole run would pass 4 CPU
 minutes, and the edges move with the corner (READY's rise on a late VREF,
@@ -862,9 +908,9 @@ and combs on the step, the blanking, the four fine trips and READY's dip,
 with a first run for each edge that moves, add about 29,000 time points to
 its transistor runs. At ss_hot_rlo that version
 (commit 6ba6013, since reverted) had taken 385 s of CPU when its threshold
-run with REF_SEL high stopped with RST_N at 0 V before the ramp. That stop
-comes from the on-chip mode (design review F2 and F3) and not from the step,
-so the model bench gives no figures at ss_hot_rlo with or without combs.
+run with REF_SEL high stopped with RST_N at 0 V before the ramp. That run is
+the coarse one, which had no comb, so the model bench gives no figures at
+ss_hot_rlo with or without combs.
 
 The figures at ss_hot_rlo with the committed combs (5 ns) and with only the
 comb divided by ten (0.5 ns) are given below. Each bench was run with
@@ -873,8 +919,10 @@ comb divided by ten (0.5 ns) are given below. Each bench was run with
 deck that run wrote, with ``comb`` set to 0.5 ns and run with ``ngspice -b``
 in a scratch folder. ``review_vref_absent`` has no comb, so its second column
 divides both of its maximum steps by ten. The crossings configuration sets no
-REF_SEL, so ``testmode`` was run with it low (``--at ref_sel=0``) and not
-with it high.
+REF_SEL, so ``testmode`` was run with it low (``--at ref_sel=0``). With it
+high (``--at ref_sel=1``) TM_RST_N never rises at ss_hot_rlo and the run
+gives no figures. Design review F2 and F3 name the bandgap's weaknesses at
+this corner, and the cause was not looked into further.
 The CPU time is that of the committed run.
 
 .. list-table::
@@ -886,6 +934,16 @@ The CPU time is that of the committed run.
      - 0.5 ns
      - Limit
      - CPU (s)
+   * - held_v (ramp_slow, d85fb32), mV
+     - 4.607
+     - 4.607
+     - at most 300
+     - 135
+   * - release_v (ramp_slow, d85fb32), V
+     - 1.65382
+     - 1.65382
+     - 1.595 to 1.710
+     - 
    * - fall_v (thr, fff0bbe), V
      - 1.62121
      - 1.62121

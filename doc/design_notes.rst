@@ -777,10 +777,15 @@ the first comb, and the second runs from 23.5 to 25.5 us over their release
 51.5 us on FORCE's rise and from 54.5 to 57.5 us on its fall and the return
 at 55.0 us. ``review_tm_exit`` adds combs from 39.5 to 43 us on the TEST and
 FOLLOW edges, from 59.5 to 63 us on their fall and the exit blanking, and
-from 74.5 to 77 us on the step. These were run with ``signoff sim`` as above at
-commits 6f5a14c (``supply``) and 08e8281, where their decks are those of
-88dfe4d, and each 0.5 ns column comes from the deck that run wrote with only
-the combs added.
+from 74.5 to 77 us on the step. ``review_tm_exit_near`` has the same combs
+but for the step, and its exit comb runs to 65 us, in both runs.
+``vdda_dip`` adds combs from 60.1 to 62.1 us on READY's fall (61.1 us) and
+from 81.5 to 85 us on its return (82.5 us) and the release (83.7 us), in both
+runs. These were run with ``signoff sim`` as above at commits 6f5a14c
+(``supply``), 08e8281 and 9054d34 (``review_tm_exit_near``, ``vdda_dip``),
+where their decks are unchanged since 88dfe4d, and each 0.5 ns column
+comes from the deck that run wrote with only the combs added. ``vdda_dip``
+took 250 s of CPU at ss_hot_rlo, which is more than 4 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -825,7 +830,7 @@ the combs added.
    * - highest RST_N with FORCE set (review_force), V
      - 1.5e-8
      - 1.2e-8
-     - 0
+     - -3e-9 V
    * - recovery after FORCE (review_force), us
      - 0.0322
      - 0.0345
@@ -846,6 +851,46 @@ the combs added.
      - 0.2117
      - 0.2155
      - 1.8 %
+   * - lowest RST_N after the exit at v_exit (review_tm_exit_near), V
+     - 3.000
+     - 3.000
+     - 0
+   * - comparator 3 us after the exit (review_tm_exit_near), V
+     - 2.9553
+     - 2.9553
+     - 0
+   * - lowest RST_N after the exit at 1.64 V (review_tm_exit_near), V
+     - 3.000
+     - 3.000
+     - 0
+   * - lowest RST_N in the dip, core rail at 1.8 V (vdda_dip), V
+     - -9.1e-5
+     - 1.2e-8
+     - 9e-5 V
+   * - lowest RST_N after the dip (vdda_dip), V
+     - 3.000
+     - 3.000
+     - 0
+   * - release after READY's return (vdda_dip), us
+     - 1.1572
+     - 1.1629
+     - 0.5 %
+   * - highest TM_RST_N with READY low, 1.8 V (vdda_dip), V
+     - 0.01221
+     - 0.01221
+     - 0
+   * - TM_RST_N delay after READY (vdda_dip), ns
+     - 1.96
+     - 1.89
+     - -0.07 ns
+   * - highest RST_N, core rail at 1.55 V (vdda_dip), V
+     - 4.9e-6
+     - 1.1e-5
+     - 6e-6 V
+   * - highest TM_RST_N with READY low, 1.55 V (vdda_dip), V
+     - 0.01192
+     - 0.01192
+     - 0
 
 The latch holds in every run. The assertion delay of ``resp`` moves by
 9 ns, against a limit of 1.5 us, and lies within the 0.2158 to 0.2221 us of
@@ -853,7 +898,8 @@ the 1 ns, 20 ns and 0.1 ns runs above, so the figure itself carries about
 10 ns of step noise. The ramp_fast figures at 5 ns lie within 1.5 % of those
 at 1 ns and 0.1 ns above, and the combs of 0.5 ns move them by less than
 1 ns and 0.2 mV. The recovery of ``review_force`` moves by 2.3 ns, against a
-limit of 1.5 us, and the assertion delay of ``review_tm_exit`` by 3.8 ns.
+limit of 1.5 us, the assertion delay of ``review_tm_exit`` by 3.8 ns, and
+the release of ``vdda_dip`` after READY's return by 5.7 ns.
 
 In the longer benches a step of 5 ns over the whole run would pass 4 CPU
 minutes, and the edges move with the corner (READY's rise on a late VREF,

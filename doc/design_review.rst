@@ -618,7 +618,7 @@ last column.
        and 200 ns at ss_hot_rlo. Design notes 6.8 give the step check at
        ss_hot_rlo (resp 0.2117 us at 5 ns, 0.2211 us at 0.5 ns near the
        edges, ramp_fast within 1 ns and 0.2 mV, and the benches with combs
-       at 5 and 0.5 ns, every figure within 1 % of its limit).
+       at 5 and 0.5 ns, no figure moving by more than 1 % of its limit).
        ``make crossings`` runs ramp_fast at ss_hot_rlo.
    * - M2
      - testmode took about 8 CPU minutes a corner, and CI 16 minutes.

@@ -261,10 +261,10 @@ below.
 Since commit d85fb32 the other benches that read the latch across an edge
 place combs of breakpoints 5 ns apart on those edges, most of them after a
 first run that locates the edges (design notes 6.8). The CPU time of one run
-of each is given below, from `/usr/bin/time` around `signoff sim` with one
-run at a time. A bench with several runs a corner (thr 16 samples, review_vref_ok
-three supplies, testmode both REF_SEL levels) is given as the mean of its
-runs. The ss_hot_rlo column comes from the crossings configuration on the
+of each is given below, from `/usr/bin/time` around `signoff sim`, with at
+most three runs at a time. A bench with several runs a corner (thr 16
+samples, review_vref_ok three supplies, testmode both REF_SEL levels) is
+given as the mean of its runs. The ss_hot_rlo column comes from the crossings configuration on the
 schematics, the others from signoff/hacbor.toml. Where a row does not run
 at a corner, the bench was not timed there.
 

@@ -54,6 +54,21 @@ vhalf  half      0 dc {vdd/2}
 rvcore vcore_src vcore 10
 rvref  vref_src  vref  10k
 
+* breakpoint combs
+* Each pulse of equal levels puts a breakpoint every comb seconds over its
+* window and none elsewhere. The windows hold the TEST and FOLLOW edges of
+* words 80h and C0h, and word 00h through the exit blanking to the assertion
+* after the step. The power-up has none, because the controller's outputs at
+* t_check are all that is read across it, and with TM_CLK idle until t_key a
+* flip of the latch there could not move them.
+.param comb=5n
+.param comb_exit = {t_exit + 0.25u}
+.param comb_span = {t_step + 1.75u - comb_exit}
+vcomb1 comb1 0 pulse(0 0 {t_key + 1.35u} {comb} {comb} {comb} {4*comb} {2.8u/(4*comb)})
+vcomb2 comb2 0 pulse(0 0 {comb_exit} {comb} {comb} {comb} {4*comb} {comb_span/(4*comb)})
+rcomb1 comb1 0 1meg
+rcomb2 comb2 0 1meg
+
 * pad and a 1 GOhm meter
 cpad pad      0 5p
 rpad pad      0 1G
@@ -266,6 +281,9 @@ if blank_end gt t_step
 end
 if released lt half_level
   echo "Error: RST_N was not released before the step"
+end
+if t_assert gt t_step + 1.75u
+  echo "Error: RST_N fell after the comb of the step"
 end
 let blanking = (blank_end - test_off) * 1e6
 let delay = (t_assert - t_step) * 1e6

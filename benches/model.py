@@ -50,8 +50,13 @@ BLANK_TEST_OFF_US = 50.0
 
 # VDDA dip through the monitor's falling trip at every corner, core rail at
 # 1.8 V
-# the bandgap settles up to about 60 us after VDDA starts (design notes 12.13)
-INTERNAL_DELAY = 50e-6
+# BGR_OK rises up to about 90 us after VDDA starts (design notes 12.15)
+INTERNAL_DELAY = 100e-6
+
+# fine ramps at 0.1 mV/us, about the coarse trip or an estimate
+FINE_RATE = 100.0
+FINE_ABOVE_V, FINE_BELOW_V = 0.005, 0.003
+ESTIMATE_ABOVE_V, ESTIMATE_BELOW_V = 0.008, 0.006
 
 DIP_START_US = 45.0
 DIP_EDGE_US = 1.0
@@ -179,14 +184,21 @@ class Bench:
         released(wave, self.vdd, 44e-6, 45e-6, "before the step")
         return crossing(wave["time"], wave["rst_n"], self.vdd / 2, "fall", start=45e-6) - 45e-6
 
-    def falling_threshold(self, code, internal=False):
+    def falling_threshold(self, code, internal=False, estimate=None):
         """Coarse and fine falling threshold. On the on-chip reference the core
-        rail's stimulus starts later, after the bandgap has settled."""
+        rail's stimulus starts later, after the bandgap has settled, and an
+        estimate in place of the coarse run opens a wider fine window."""
         delay = INTERNAL_DELAY if internal else 0.0
         bits = dict(code_bits(code), ref_sel=int(internal), t_core=f"{delay * 1e6:.3f}u")
-        coarse = self.trip(dict(bits, v_hi=1.70, v_lo=1.50, t_fall="40u"), 78e-6, delay)
-        fine = self.trip(dict(bits, v_hi=coarse + 0.008, v_lo=coarse - 0.004, t_fall="120u"),
-                         145e-6, delay)
+        if estimate is None:
+            coarse = self.trip(dict(bits, v_hi=1.70, v_lo=1.50, t_fall="40u"), 78e-6, delay)
+            above, below = FINE_ABOVE_V, FINE_BELOW_V
+        else:
+            coarse = estimate
+            above, below = ESTIMATE_ABOVE_V, ESTIMATE_BELOW_V
+        span = (above + below) / FINE_RATE
+        fine = self.trip(dict(bits, v_hi=coarse + above, v_lo=coarse - below,
+                              t_fall=f"{span * 1e6:.3f}u"), 50e-6 + span, delay)
         return coarse, fine
 
     def trip(self, params, stop, delay):
@@ -489,7 +501,8 @@ def model_threshold(directory, params_file, vdd, code=OFFSET_CODE, internal=Fals
         return model_params.figure(text, "fall_v")
 
     coarse = ramp(1.70, 1.50, 40000.0)
-    return ramp(coarse + 0.008, coarse - 0.004, 120000.0)
+    span_ns = (FINE_ABOVE_V + FINE_BELOW_V) / FINE_RATE * 1e9
+    return ramp(coarse + FINE_ABOVE_V, coarse - FINE_BELOW_V, span_ns)
 
 
 def model_release(directory, params_file, vdd):
@@ -531,8 +544,9 @@ def measure(bench, directory):
 
     figures = {}
     errors = {}
+    coarse_thresholds = {}
     for code in CODES:
-        _, transistor = bench.falling_threshold(code)
+        coarse_thresholds[code], transistor = bench.falling_threshold(code)
         model = model_threshold(directory, params_file, bench.vdd, code)
         errors[code] = (model - transistor) * 1000
         figures[f"model_thr_code{code}_v"] = f"{model:.6f}"
@@ -540,7 +554,8 @@ def measure(bench, directory):
         figures[f"thr_err_code{code}_mv"] = f"{errors[code]:.3f}"
     _, worst = model_params.largest_magnitude(errors)
 
-    _, transistor_int = bench.falling_threshold(OFFSET_CODE, internal=True)
+    coarse_8 = coarse_thresholds[OFFSET_CODE] * params["vref_int_v"] / VREF
+    _, transistor_int = bench.falling_threshold(OFFSET_CODE, internal=True, estimate=coarse_8)
     model_int = model_threshold(directory, params_file, bench.vdd, OFFSET_CODE, internal=True)
     figures["model_thr_int_v"] = f"{model_int:.6f}"
     figures["transistor_thr_int_v"] = f"{transistor_int:.6f}"

@@ -15,13 +15,13 @@ from model_params import largest_magnitude  # noqa: E402
 from trim import READ_TEMP, READ_VDDA, TRIP_V, Bench, run_session  # noqa: E402
 from trim_search import TEST_LEVEL_V, TrimError, comparator_search  # noqa: E402
 
-# The bandgap settles up to about 60 us after VDDA is up (design notes
-# 12.13), so the core rail's stimulus starts 60 us late. VCORE is then at
-# 1.8 V until 95 us, reaches the test level at 100 us and holds. A code whose
+# BGR_OK rises up to about 90 us after VDDA starts (design notes 12.15), so
+# the core rail's stimulus starts 100 us late. VCORE is then at 1.8 V until
+# 135 us, reaches the test level at 140 us and holds. A code whose
 # threshold lies within a millivolt of the test level decides slowly, so
 # RST_N is read 30 us later.
 TEMPS = (-40, 27, 125)
-CORE_DELAY = 60e-6
+CORE_DELAY = 100e-6
 RELEASED_FROM, RELEASED_TO = CORE_DELAY + 33e-6, CORE_DELAY + 35e-6
 ANSWER_FROM, ANSWER_TO = CORE_DELAY + 70e-6, CORE_DELAY + 75e-6
 

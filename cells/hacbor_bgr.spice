@@ -202,10 +202,20 @@ xi1na    ok_i   ds     vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0
 xi1nb    ok_i   msen_n vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi2p     okb    ok_i   vdda   vdda   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi2n     okb    ok_i   vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* BGR_OK = NOR(okb, gn)
-xi3pa    ok_o   okb    vdda   vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The loop settles for tens of us after the start-up lets go (the OTA's
+* own nodes, then a 6 us loop), so BGR_OK waits for a VBP current to
+* charge two MIM units, and okb empties them at once
+xdlp     dlys   vbp    vdda   vdda   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdls     okd    okb    dlys   vdda   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdlr     okd    okb    vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcdly1   okd    vssa   sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcdly2   okd    vssa   sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xdlip    okdb   okd    vdda   vdda   sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdlin    okdb   okd    vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* BGR_OK = NOR(okdb, gn)
+xi3pa    ok_o   okdb   vdda   vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xi3pb    bgr_ok gn     ok_o   vdda   sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xi3na    bgr_ok okb    vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xi3na    bgr_ok okdb   vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi3nb    bgr_ok gn     vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * While BGR_OK is low, okb sinks a few uA from the mirror gate. Every
 * branch rises and A stays above B, the sense in which the amplifier also
@@ -249,6 +259,9 @@ cw_msen_n   msen_n   vssa 2f
 cw_mbias    mbias    vssa 2f
 cw_ok_m     ok_m     vssa 2f
 cw_ok_o     ok_o     vssa 2f
+cw_okd      okd      vssa 2f
+cw_okdb     okdb     vssa 2f
+cw_dlys     dlys     vssa 2f
 cw_bgr_ok   bgr_ok   vssa 3f
 cw_vref_int vref_int vssa 10f
 

@@ -38,6 +38,8 @@ SU_W, SU_L = 1, 2              # start-up sink
 TB_W, TB_L = 1, 2              # tail pull-up during the start-up
 NTC = 52                       # tail copy degeneration, narrow units, four branches' worth
 PD_W, PD_L = 1, 8              # OTA load pull-ups during the start-up
+DLY_W, DLY_L = 1, 16           # BGR_OK delay, charging current from VBP
+CDLY_N, CDLY = 2, (27, 27)     # BGR_OK delay MIM units, um
 CREF = (22, 22)                # MIM on VREF_INT, um
 G_TAP = Fraction(21, 50)       # gate detector level, fraction of VREF_INT
 
@@ -234,10 +236,20 @@ def main(path):
     w(mos("xi1nb", "ok_i", "msen_n", "vssa", "vssa", "nfet", 1, 0.5))
     w(mos("xi2p", "okb", "ok_i", "vdda", "vdda", "pfet", 1, 0.5))
     w(mos("xi2n", "okb", "ok_i", "vssa", "vssa", "nfet", 0.42, 0.5))
-    w("* BGR_OK = NOR(okb, gn)")
-    w(mos("xi3pa", "ok_o", "okb", "vdda", "vdda", "pfet", 4, 0.5))
+    w("* The loop settles for tens of us after the start-up lets go (the OTA's")
+    w("* own nodes, then a 6 us loop), so BGR_OK waits for a VBP current to")
+    w("* charge two MIM units, and okb empties them at once")
+    w(mos("xdlp", "dlys", "vbp", "vdda", "vdda", "pfet", DLY_W, DLY_L))
+    w(mos("xdls", "okd", "okb", "dlys", "vdda", "pfet", 1, 1))
+    w(mos("xdlr", "okd", "okb", "vssa", "vssa", "nfet", 1, 1))
+    for i in range(CDLY_N):
+        w(f"xcdly{i + 1}   okd    vssa   sky130_fd_pr__cap_mim_m3_1 w={CDLY[0]} l={CDLY[1]}")
+    w(mos("xdlip", "okdb", "okd", "vdda", "vdda", "pfet", 1, 1))
+    w(mos("xdlin", "okdb", "okd", "vssa", "vssa", "nfet", 1, 1))
+    w("* BGR_OK = NOR(okdb, gn)")
+    w(mos("xi3pa", "ok_o", "okdb", "vdda", "vdda", "pfet", 4, 0.5))
     w(mos("xi3pb", "bgr_ok", "gn", "ok_o", "vdda", "pfet", 4, 0.5))
-    w(mos("xi3na", "bgr_ok", "okb", "vssa", "vssa", "nfet", 1, 0.5))
+    w(mos("xi3na", "bgr_ok", "okdb", "vssa", "vssa", "nfet", 1, 0.5))
     w(mos("xi3nb", "bgr_ok", "gn", "vssa", "vssa", "nfet", 1, 0.5))
     w("* While BGR_OK is low, okb sinks a few uA from the mirror gate. Every")
     w("* branch rises and A stays above B, the sense in which the amplifier also")
@@ -261,7 +273,7 @@ def main(path):
                  ("da", 3), ("db", 3), ("pm", 3), ("dtail", 3), ("df", 3), ("ds", 3),
                  ("gtail", 3), ("gf", 3), ("gn", 3), ("vtap", 3), ("tcn", 2), ("tcp", 2),
                  ("ok_i", 3), ("okb", 3), ("msen", 3), ("msen_n", 2), ("mbias", 2),
-                 ("ok_m", 2), ("ok_o", 2), ("bgr_ok", 3), ("vref_int", 10)]:
+                 ("ok_m", 2), ("ok_o", 2), ("okd", 2), ("okdb", 2), ("dlys", 2), ("bgr_ok", 3), ("vref_int", 10)]:
         w(f"cw_{n:<8} {n:<8} vssa {c}f")
     w("")
     w(".ends hacbor_bgr")

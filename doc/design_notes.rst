@@ -1867,7 +1867,7 @@ on top of the one before unless noted.
      - 35 to 40
      - 32 to 34
      - 36
-   * - BGR_OK held for a delay after the start-up (not kept)
+   * - BGR_OK held for a delay after the start-up, one 25 um MIM unit
      - 36
      - 57
      - 32
@@ -1878,9 +1878,7 @@ W=50 L=20 units a side hold tens of pF of channel charge, which a 0.73 uA
 tail moves at a few hundredths of a volt a microsecond. Then the loop itself
 settles with a time constant of about 6 us (a 20 nA step into the mirror
 gate settles to 10 % in 6 to 7 us). The pair's area is what holds VREF_INT's
-spread in its window (12.12), so the row stays listed. Note that BGR_OK can
-rise while VREF_INT is still up to 16 % low, which is why the default mode
-keeps the external reference.
+spread in its window (12.12), so the row stays listed.
 
 12.14 Degeneration over an n-well
 ---------------------------------
@@ -1891,3 +1889,22 @@ sources still while VDDA moved, and the mirror rectified the ripple. With
 the degeneration of every mirror branch, the tail copy and the zero
 resistor over an n-well on VDDA the shift reads -0.6 and -1.1 mV (scratch
 transient of the bias and the bandgap, nominal sample).
+
+12.15 BGR_OK after the settling
+-------------------------------
+With BGR_OK up as soon as the start-up let go, ``ramp_fast_int`` at tt
+released RST_N at a VCORE of 1.00 V and held it at 3.33 V before VCORE
+reached 1.5 V, because the monitors compared with a VREF_INT still far
+below its value (design review, section 9, B1). BGR_OK now waits for a
+current from VBP (W=1 L=16) to charge two 27 um MIM units after the start-up
+ends, and the start-up's own signal empties them at once. In scratch
+transients at the nominal sample BGR_OK rises 53, 90 and 37 us after a 10 us
+ramp begins at tt, ss_cold and ff_hot, with VREF_INT at 0.998, 0.999 and
+0.994 V. On a 1 ms ramp the start-up ends below 2 V, so the delay has run
+out before the gate detector lets BGR_OK rise at 2.41, 2.53 and 2.24 V. The
+benches that measure a threshold, a response or a trim with REF_SEL high
+(``thr_int``, ``trim_int``, ``resp_int``, ``psrr_int``, ``ripple_int`` and
+the model's internal run) start the core rail's stimulus 100 us later, and
+``ripple`` fails unless RST_N was released before its ripple, so that a
+reset held throughout can never read as no assertion. ``ramp_fast_int``
+keeps its timing, so its rows read the start-up as it is.

@@ -94,10 +94,15 @@ vvref   vref_src   0 pwl(0 {{vref_0}} {{t_vref}} {{vref_0}} {{t_vref+vref_ramp}}
 vtest   test_cmd   0 pwl(0 {{test_0}} {{t_test_on}} {{test_0}} {{t_test_on+10n}} {{test_on}} {{t_test_off}} {{test_on}} {{t_test_off+10n}} 0)
 vfollow follow_cmd 0 pwl(0 {{test_0}} 30u {{test_0}} 30.01u {{follow_on}})
 vforce  force_cmd  0 dc {{force_on}}
+
+* breakpoints every 5 ns for 2 us from 1 us before comb_at; at 1 s none
+.param comb_at=1
+vcomb   comb       0 pulse(0 0 {{comb_at-1u}} 5n 5n 5n 20n 100)
+rcomb   comb       0 1meg
 .end
 """
 DEFAULTS = dict(ref_sel=0, test_on=0, follow_on=0, t_test_on="28u", t_test_off=1,
-                v_hi=1.70, v_lo=1.50, t_fall="40u", t_core=0,
+                v_hi=1.70, v_lo=1.50, t_fall="40u", t_core=0, comb_at=1,
                 vdda_0=0, vcore_0=0, test_0=0, force_on=0,
                 t_vdda=1, vdda_fall="1m", vdda_hold=1,
                 vref_0=VREF, t_vref=1, vref_ramp="1u", vref_to=VREF, vref_hold="1u",
@@ -224,8 +229,11 @@ class Bench:
         return ramp(low, high, (high - low) / VREF_FINE_RATE * 1e6)
 
     def blanking(self):
+        # The latch can flip between two long steps as TEST rises, so that
+        # edge gets a comb of breakpoints.
         wave = self.run(dict(test_on=1, v_hi=BLANK_CORE_V, v_lo=BLANK_CORE_V, t_fall="1u",
-                             t_test_on=f"{BLANK_TEST_ON_US}u", t_test_off=f"{BLANK_TEST_OFF_US}u"),
+                             t_test_on=f"{BLANK_TEST_ON_US}u", t_test_off=f"{BLANK_TEST_OFF_US}u",
+                             comb_at=f"{BLANK_TEST_ON_US}u"),
                         f"{BLANK_TEST_OFF_US + 10}u")
         released(wave, self.vdd, BLANK_TEST_ON_US * 1e-6 - 1e-6, BLANK_TEST_ON_US * 1e-6,
                  "when TEST rises")

@@ -28,10 +28,6 @@ cw_vbn     vbn     0 10f
 .control
 set num_threads=1
 set failed = 0
-* Newton from the last temperature can run out of its 50 iterations in the
-* DC sweep, and ngspice then falls back on a transient operating point that
-* may settle on a wrong state of the loop.
-option itl1=500 itl2=500
 save vref_int bgr_ok xdut.b xdut.e8 vmon#branch @r.xdut.xrsu.rbody[i] vdda
 
 * -----------------------------------------------------------------------------
@@ -123,11 +119,10 @@ setplot previous
 * points at 0.1 Hz times 10^(k/20): 10 Hz at k = 40, 1 kHz at k = 80
 let d10 = onoise_spectrum[40] * 1e9
 let d1k = onoise_spectrum[80] * 1e9
-* upper part of R2, above the gate detector tap
-let r2_1k = onoise_r.xdut.xr2a.rbody[80] * 1e9
+let r2_1k = onoise_r.xdut.xr2_1.rbody[80] * 1e9
 echo "noise_density_10_nv = $&d10"
 echo "noise_density_1k_nv = $&d1k"
-echo "noise_r2_upper_1k_nv = $&r2_1k"
+echo "noise_r2_unit_1k_nv = $&r2_1k"
 noise v(vref_int) vvdda dec 20 10 1meg 1
 let n_10 = onoise_total * 1e6
 echo "noise_10hz_1meg_uv = $&n_10"

@@ -1,6 +1,6 @@
 * bgr_startup : bandgap start-up, VDDA dips, BGR_OK trip and its fail-safe
 * The bandgap runs on the bias, loaded as in bgr_dc. Two transients:
-*   fast: VDDA 0 to {vdd} in 10 us, settled by 160 us, then a dip to 2.5 V
+*   fast: VDDA 0 to {vdd} in 10 us, settled by 60 us, then a dip to 2.5 V
 *         with 5 us edges and 20 us at the bottom;
 *   slow: VDDA 0 to {vdd} in 1 ms, a dip to 2.5 V and back at the same
 *         slope (50 us at the bottom), then a decay to 0 V in 1 ms.
@@ -11,7 +11,7 @@
 * with the start-up branch. The step is bounded near every edge (20 ns in the
 * fast run, 200 ns in the slow one, where VDDA moves 0.7 mV a step).
 
-.param ta=10u tb=160u tc=165u td=185u te=190u tf=250u tg=251u vend={vdd}
+.param ta=10u tb=60u tc=65u td=85u te=90u tf=150u tg=151u vend={vdd}
 vvdda  vdda     0 pwl(0 0 {ta} {vdd} {tb} {vdd} {tc} 2.5 {td} 2.5 {te} {vdd} {tf} {vdd} {tg} {vend})
 vmon   vdda     vdda_bgr dc 0
 
@@ -37,22 +37,22 @@ save vdda vref_int bgr_ok xdut.b xdut.e8 @r.xdut.xrsu.rbody[i]
 * -----------------------------------------------------------------------------
 * fast: 10 us ramp
 * -----------------------------------------------------------------------------
-tran 5n 250u 0 20n
+tran 5n 150u 0 20n
 let r0 = v(xdut.b) - v(xdut.e8)
 let isu = abs(@r.xdut.xrsu.rbody[i]) * 1e9
-meas tran final avg v(vref_int) from=150u to=160u
-meas tran r0_fin avg r0 from=150u to=160u
+meas tran final avg v(vref_int) from=50u to=60u
+meas tran r0_fin avg r0 from=50u to=60u
 let t30 = -1
 meas tran t30 when v(vdda)=3.0 rise=1
 let bad = (abs(v(vref_int) - final) gt (0.01 * final)) | (v(bgr_ok) lt (v(vdda) / 2))
-let before = time lt 160u
+let before = time lt 60u
 let t_set = vecmax(time * bad * before)
 let settle = (t_set - t30) * 1e6
 if t30 < 0
   echo "error: VDDA never reached 3.0 V"
   set failed = 1
 end
-meas tran isu_10 max isu from=155u to=160u
+meas tran isu_10 max isu from=55u to=60u
 let r0_10 = r0_fin * 1000
 echo "vref_final_10us_v = $&final"
 echo "settle_10us_us = $&settle"
@@ -61,16 +61,16 @@ echo "startup_off_10us_na = $&isu_10"
 
 * fast dip: settled again after VDDA is back above 3.0 V
 let t_back = -1
-meas tran t_back when v(vdda)=3.0 rise=1 from=185u
-let after = time gt 160u
+meas tran t_back when v(vdda)=3.0 rise=1 from=85u
+let after = time gt 60u
 let t_set2 = vecmax(time * bad * after)
 let dip_settle = (t_set2 - t_back) * 1e6
 if t_set2 < t_back
   let dip_settle = 0
 end
-meas tran r0_dip_fin avg r0 from=240u to=250u
-meas tran r0_dip_min min r0 from=165u to=185u
-meas tran isu_dipf max isu from=240u to=250u
+meas tran r0_dip_fin avg r0 from=140u to=150u
+meas tran r0_dip_min min r0 from=65u to=85u
+meas tran isu_dipf max isu from=140u to=150u
 let r0_df = r0_dip_fin * 1000
 let r0_dm = r0_dip_min * 1000
 echo "dip_fast_settle_us = $&dip_settle"
@@ -166,9 +166,7 @@ let w3 = time gt $t5
 let okd = v(bgr_ok) - v(vdda) / 2
 let t_okf = -1
 meas tran t_okf when okd=0 fall=1 from=$t5
-* BGR_OK counts as high above half of VDDA and above 0.3 V, which no gate
-* reads as high; the settled VDDA of 0 V leaves it a few pV above VDDA/2
-let watched = w3 * (okd gt 0) * (v(bgr_ok) gt 0.3) * (v(vdda) lt 2.7)
+let watched = w3 * (okd gt 0) * (v(vdda) lt 2.7)
 let room = (v(vref_int) - v(vdda) * 20 / 56) * 1000
 let masked = room * watched + (1 - watched) * 1000
 let margin = vecmin(masked)

@@ -50,14 +50,6 @@ BLANK_TEST_OFF_US = 50.0
 
 # VDDA dip through the monitor's falling trip at every corner, core rail at
 # 1.8 V
-# BGR_OK rises up to about 90 us after VDDA starts (design notes 12.15)
-INTERNAL_DELAY = 100e-6
-
-# fine ramps at 0.1 mV/us, about the coarse trip or an estimate
-FINE_RATE = 100.0
-FINE_ABOVE_V, FINE_BELOW_V = 0.005, 0.003
-ESTIMATE_ABOVE_V, ESTIMATE_BELOW_V = 0.008, 0.006
-
 DIP_START_US = 45.0
 DIP_EDGE_US = 1.0
 DIP_LOW_V = 2.50
@@ -79,7 +71,7 @@ DECK = """* model bench
 
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
 .param ref_sel=0
-.param test_on=0 follow_on=0 t_test_on=28u t_test_off=1 v_hi=1.70 v_lo=1.50 t_fall=40u t_core=0
+.param test_on=0 follow_on=0 t_test_on=28u t_test_off=1 v_hi=1.70 v_lo=1.50 t_fall=40u
 .param vdda_0=0 vcore_0=0 test_0=0 force_on=0
 .param t_vdda=1 vdda_fall=1m vdda_end={vdd} vdda_hold=1 vdda_back={vdd}
 .param vref_0={vref} t_vref=1 vref_ramp=1u vref_to={vref} vref_hold=1u vref_back={vref}
@@ -87,8 +79,7 @@ DECK = """* model bench
 * power-up, core rail to 1.8 V, then down to v_hi and on to v_lo
 vvdda   vdda       0 pwl(0 {{vdda_0}} 10u {vdd} {{t_vdda}} {vdd} {{t_vdda+vdda_fall}} {{vdda_end}}
 + {{t_vdda+vdda_fall+vdda_hold}} {{vdda_end}} {{t_vdda+2*vdda_fall+vdda_hold}} {{vdda_back}})
-vvcore  vcore_src  0 pwl(0 {{vcore_0}} {{15u+t_core}} {{vcore_0}} {{25u+t_core}} 1.8 {{35u+t_core}} 1.8
-+ {{40u+t_core}} {{v_hi}} {{45u+t_core}} {{v_hi}} {{45u+t_core+t_fall}} {{v_lo}})
+vvcore  vcore_src  0 pwl(0 {{vcore_0}} 15u {{vcore_0}} 25u 1.8 35u 1.8 40u {{v_hi}} 45u {{v_hi}} {{45u+t_fall}} {{v_lo}})
 vvref   vref_src   0 pwl(0 {{vref_0}} {{t_vref}} {{vref_0}} {{t_vref+vref_ramp}} {{vref_to}}
 + {{t_vref+vref_ramp+vref_hold}} {{vref_to}} {{t_vref+2*vref_ramp+vref_hold}} {{vref_back}})
 vtest   test_cmd   0 pwl(0 {{test_0}} {{t_test_on}} {{test_0}} {{t_test_on+10n}} {{test_on}} {{t_test_off}} {{test_on}} {{t_test_off+10n}} 0)
@@ -102,7 +93,7 @@ rcomb   comb       0 1meg
 .end
 """
 DEFAULTS = dict(ref_sel=0, test_on=0, follow_on=0, t_test_on="28u", t_test_off=1,
-                v_hi=1.70, v_lo=1.50, t_fall="40u", t_core=0, comb_at=1,
+                v_hi=1.70, v_lo=1.50, t_fall="40u", comb_at=1,
                 vdda_0=0, vcore_0=0, test_0=0, force_on=0,
                 t_vdda=1, vdda_fall="1m", vdda_hold=1,
                 vref_0=VREF, t_vref=1, vref_ramp="1u", vref_to=VREF, vref_hold="1u",
@@ -189,27 +180,17 @@ class Bench:
         released(wave, self.vdd, 44e-6, 45e-6, "before the step")
         return crossing(wave["time"], wave["rst_n"], self.vdd / 2, "fall", start=45e-6) - 45e-6
 
-    def falling_threshold(self, code, internal=False, estimate=None):
-        """Coarse and fine falling threshold. On the on-chip reference the core
-        rail's stimulus starts later, after the bandgap has settled, and an
-        estimate in place of the coarse run opens a wider fine window."""
-        delay = INTERNAL_DELAY if internal else 0.0
-        bits = dict(code_bits(code), ref_sel=int(internal), t_core=f"{delay * 1e6:.3f}u")
-        if estimate is None:
-            coarse = self.trip(dict(bits, v_hi=1.70, v_lo=1.50, t_fall="40u"), 78e-6, delay)
-            above, below = FINE_ABOVE_V, FINE_BELOW_V
-        else:
-            coarse = estimate
-            above, below = ESTIMATE_ABOVE_V, ESTIMATE_BELOW_V
-        span = (above + below) / FINE_RATE
-        fine = self.trip(dict(bits, v_hi=coarse + above, v_lo=coarse - below,
-                              t_fall=f"{span * 1e6:.3f}u"), 50e-6 + span, delay)
+    def falling_threshold(self, code, internal=False):
+        bits = dict(code_bits(code), ref_sel=int(internal))
+        coarse = self.trip(dict(bits, v_hi=1.70, v_lo=1.50, t_fall="40u"), "85u")
+        fine = self.trip(dict(bits, v_hi=coarse + 0.008, v_lo=coarse - 0.004, t_fall="120u"),
+                         "165u")
         return coarse, fine
 
-    def trip(self, params, stop, delay):
-        wave = self.run(params, f"{(stop + delay) * 1e6:.3f}u")
-        released(wave, self.vdd, 44e-6 + delay, 45e-6 + delay, "before the ramp")
-        when = crossing(wave["time"], wave["rst_n"], self.vdd / 2, "fall", start=45e-6 + delay)
+    def trip(self, params, stop):
+        wave = self.run(params, stop)
+        released(wave, self.vdd, 44e-6, 45e-6, "before the ramp")
+        when = crossing(wave["time"], wave["rst_n"], self.vdd / 2, "fall", start=45e-6)
         return value_at(wave["time"], wave["vcore"], when)
 
     # -------------------------------------------------------------------------
@@ -509,8 +490,7 @@ def model_threshold(directory, params_file, vdd, code=OFFSET_CODE, internal=Fals
         return model_params.figure(text, "fall_v")
 
     coarse = ramp(1.70, 1.50, 40000.0)
-    span_ns = (FINE_ABOVE_V + FINE_BELOW_V) / FINE_RATE * 1e9
-    return ramp(coarse + FINE_ABOVE_V, coarse - FINE_BELOW_V, span_ns)
+    return ramp(coarse + 0.008, coarse - 0.004, 120000.0)
 
 
 def model_release(directory, params_file, vdd):
@@ -552,9 +532,8 @@ def measure(bench, directory):
 
     figures = {}
     errors = {}
-    coarse_thresholds = {}
     for code in CODES:
-        coarse_thresholds[code], transistor = bench.falling_threshold(code)
+        _, transistor = bench.falling_threshold(code)
         model = model_threshold(directory, params_file, bench.vdd, code)
         errors[code] = (model - transistor) * 1000
         figures[f"model_thr_code{code}_v"] = f"{model:.6f}"
@@ -562,8 +541,7 @@ def measure(bench, directory):
         figures[f"thr_err_code{code}_mv"] = f"{errors[code]:.3f}"
     _, worst = model_params.largest_magnitude(errors)
 
-    coarse_8 = coarse_thresholds[OFFSET_CODE] * params["vref_int_v"] / VREF
-    _, transistor_int = bench.falling_threshold(OFFSET_CODE, internal=True, estimate=coarse_8)
+    _, transistor_int = bench.falling_threshold(OFFSET_CODE, internal=True)
     model_int = model_threshold(directory, params_file, bench.vdd, OFFSET_CODE, internal=True)
     figures["model_thr_int_v"] = f"{model_int:.6f}"
     figures["transistor_thr_int_v"] = f"{transistor_int:.6f}"

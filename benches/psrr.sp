@@ -6,15 +6,11 @@
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
 .param ref_sel=0
 .param v_hi=1.70 v_lo=1.50 t_fall=40u rip_amp=0
-.param t_core=0
-.csparam t_core={t_core}
 
-* power-up, ripple on VDDA from 35 us, falling ramp, all but the power-up
-* t_core later
+* power-up, ripple on VDDA from 35 us, falling ramp
 vvdda  vdda_dc   0 pwl(0 0 10u {vdd})
-vrip   vdda      vdda_dc sin(0 {rip_amp} 1meg {35u+t_core})
-vvcore vcore_src 0 pwl(0 0 {15u+t_core} 0 {25u+t_core} 1.8 {35u+t_core} 1.8 {40u+t_core} {v_hi}
-+ {45u+t_core} {v_hi} {45u+t_core+t_fall} {v_lo})
+vrip   vdda      vdda_dc sin(0 {rip_amp} 1meg 35u)
+vvcore vcore_src 0 pwl(0 0 15u 0 25u 1.8 35u 1.8 40u {v_hi} 45u {v_hi} {45u+t_fall} {v_lo})
 vvref   vref_src   0 dc 1.0
 vtest   test_cmd   0 dc 0
 vfollow follow_cmd 0 dc 0
@@ -32,13 +28,10 @@ rcomb1 comb1 0 1meg
 .control
 set num_threads=1
 save rst_n vcore half
-let t_ramp = 45u + t_core
-let t_coarse_end = 85u + t_core
-let t_fine_end = 205u + t_core
 
 * coarse, 5 mV/us, quiet supply
-tran 10n $&t_coarse_end 0 100n
-meas tran v_coarse find v(vcore) when v(rst_n)=v(half) fall=1 from=$&t_ramp
+tran 10n 85u 0 100n
+meas tran v_coarse find v(vcore) when v(rst_n)=v(half) fall=1 from=45u
 let v_start = v_coarse + 0.008
 let v_stop  = v_coarse - 0.008
 alterparam v_hi = $&v_start
@@ -50,15 +43,15 @@ reset
 * combed.
 
 * fine, quiet supply
-tran 10n $&t_fine_end 0 50n
-meas tran quiet_located when v(rst_n)=v(half) fall=1 from=$&t_ramp
+tran 10n 205u 0 50n
+meas tran quiet_located when v(rst_n)=v(half) fall=1 from=45u
 set trip_at = "$&quiet_located"
 alterparam edge1 = $&quiet_located
 reset
-tran 10n $&t_fine_end 0 50n
+tran 10n 205u 0 50n
 let t_trip = -1
-meas tran t_trip when v(rst_n)=v(half) fall=1 from=$&t_ramp
-meas tran v_quiet find v(vcore) when v(rst_n)=v(half) fall=1 from=$&t_ramp
+meas tran t_trip when v(rst_n)=v(half) fall=1 from=45u
+meas tran v_quiet find v(vcore) when v(rst_n)=v(half) fall=1 from=45u
 if abs(t_trip - ($trip_at)) gt 0.9u
   echo "error: the quiet trip moved out of its comb"
 end
@@ -69,15 +62,15 @@ alterparam edge1 = 1
 reset
 
 * fine, 300 mV pp on VDDA
-tran 10n $&t_fine_end 0 20n
-meas tran ripple_located when v(rst_n)=v(half) fall=1 from=$&t_ramp
+tran 10n 205u 0 20n
+meas tran ripple_located when v(rst_n)=v(half) fall=1 from=45u
 set trip_at = "$&ripple_located"
 alterparam edge1 = $&ripple_located
 reset
-tran 10n $&t_fine_end 0 20n
+tran 10n 205u 0 20n
 let t_trip = -1
-meas tran t_trip when v(rst_n)=v(half) fall=1 from=$&t_ramp
-meas tran v_ripple find v(vcore) when v(rst_n)=v(half) fall=1 from=$&t_ramp
+meas tran t_trip when v(rst_n)=v(half) fall=1 from=45u
+meas tran v_ripple find v(vcore) when v(rst_n)=v(half) fall=1 from=45u
 if abs(t_trip - ($trip_at)) gt 0.9u
   echo "error: the trip under ripple moved out of its comb"
 end

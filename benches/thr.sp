@@ -9,13 +9,10 @@
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
 .param ref_sel=0
 .param v_hi=1.70 v_lo=1.50 t_fall=40u
-.param t_core=0
-.csparam t_core={t_core}
 
-* power-up, then the falling ramp, t_core later
+* power-up, then the falling ramp
 vvdda  vdda      0 pwl(0 0 10u {vdd})
-vvcore vcore_src 0 pwl(0 0 {15u+t_core} 0 {25u+t_core} 1.8 {35u+t_core} 1.8 {40u+t_core} {v_hi}
-+ {45u+t_core} {v_hi} {45u+t_core+t_fall} {v_lo})
+vvcore vcore_src 0 pwl(0 0 15u 0 25u 1.8 35u 1.8 40u {v_hi} 45u {v_hi} {45u+t_fall} {v_lo})
 vvref  vref_src  0 dc 1.0
 vtest   test_cmd   0 dc 0
 vfollow follow_cmd 0 dc 0
@@ -33,13 +30,10 @@ rcomb1 comb1 0 1meg
 .control
 set num_threads=1
 save rst_n vcore half
-let t_ramp = 45u + t_core
-let t_coarse_end = 85u + t_core
-let t_fine_end = 165u + t_core
 
 * coarse, 5 mV/us
-tran 10n $&t_coarse_end 0 100n
-meas tran v_coarse find v(vcore) when v(rst_n)=v(half) fall=1 from=$&t_ramp
+tran 10n 85u 0 100n
+meas tran v_coarse find v(vcore) when v(rst_n)=v(half) fall=1 from=45u
 echo "coarse_v = $&v_coarse"
 let v_start = v_coarse + 0.008
 let v_stop  = v_coarse - 0.004
@@ -49,17 +43,17 @@ alterparam t_fall = 120u
 reset
 
 * fine, 0.1 mV/us, first to locate the trip
-tran 10n $&t_fine_end 0 100n
-meas tran t_located when v(rst_n)=v(half) fall=1 from=$&t_ramp
+tran 10n 165u 0 100n
+meas tran t_located when v(rst_n)=v(half) fall=1 from=45u
 set trip_at = "$&t_located"
 alterparam edge1 = $&t_located
 reset
 
 * fine again, the trip combed
-tran 10n $&t_fine_end 0 100n
+tran 10n 165u 0 100n
 let t_trip = -1
-meas tran t_trip when v(rst_n)=v(half) fall=1 from=$&t_ramp
-meas tran v_fine find v(vcore) when v(rst_n)=v(half) fall=1 from=$&t_ramp
+meas tran t_trip when v(rst_n)=v(half) fall=1 from=45u
+meas tran v_fine find v(vcore) when v(rst_n)=v(half) fall=1 from=45u
 if abs(t_trip - ($trip_at)) gt 0.9u
   echo "error: the trip moved out of its comb"
 end

@@ -26,13 +26,12 @@ DECK = """* trim bench
 
 .param trim_b0=0 trim_b1=0 trim_b2=0 trim_b3=1
 .param ref_sel=0
-.param vdd_run=3.3 test_on=0 v_hi=1.70 v_lo=1.50 t_fall=40u t_core=0
+.param vdd_run=3.3 test_on=0 v_hi=1.70 v_lo=1.50 t_fall=40u
 
 * power-up, core rail to 1.8 V, test mode and follower, then the core rail
-* down to v_hi and on to v_lo; t_core delays the core rail's stimulus
+* down to v_hi and on to v_lo
 vvdda  vdda      0 pwl(0 0 10u {{vdd_run}})
-vvcore vcore_src 0 pwl(0 0 {{15u+t_core}} 0 {{25u+t_core}} 1.8 {{35u+t_core}} 1.8 {{40u+t_core}} {{v_hi}}
-+ {{45u+t_core}} {{v_hi}} {{45u+t_core+t_fall}} {{v_lo}})
+vvcore vcore_src 0 pwl(0 0 15u 0 25u 1.8 35u 1.8 40u {{v_hi}} 45u {{v_hi}} {{45u+t_fall}} {{v_lo}})
 vvref   vref_src   0 dc {vref}
 vtest   test_cmd   0 pwl(0 0 28u 0 28.01u {{test_on}})
 vfollow follow_cmd 0 pwl(0 0 30u 0 30.01u {{test_on}})
@@ -75,19 +74,17 @@ class Bench:
         print(f"reading code {code:2d}: {value:.5f} V", flush=True)
         return value
 
-    def falling_threshold(self, code, temp, vdd, extra=None, delay=0.0):
-        """Coarse and fine falling threshold, the core rail's stimulus delay s late."""
+    def falling_threshold(self, code, temp, vdd, extra=None):
         bits = {f"trim_b{bit}": (code >> bit) & 1 for bit in range(4)}
         bits.update(extra or {})
-        bits.update(vdd_run=vdd, test_on=0, v_hi=1.70, v_lo=1.50, t_fall="40u",
-                    t_core=f"{delay * 1e6:.3f}u")
-        coarse = self.trip(bits, temp, vdd, 85e-6 + delay, 45e-6 + delay)
+        bits.update(vdd_run=vdd, test_on=0, v_hi=1.70, v_lo=1.50, t_fall="40u")
+        coarse = self.trip(bits, temp, vdd, "85u")
         bits.update(v_hi=coarse + 0.008, v_lo=coarse - 0.004, t_fall="120u")
-        return coarse, self.trip(bits, temp, vdd, 165e-6 + delay, 45e-6 + delay)
+        return coarse, self.trip(bits, temp, vdd, "165u")
 
-    def trip(self, params, temp, vdd, stop, start):
-        wave = self.run(params, temp, f"{stop * 1e6:.3f}u")
-        when = crossing(wave["time"], wave["rst_n"], vdd / 2, "fall", start=start)
+    def trip(self, params, temp, vdd, stop):
+        wave = self.run(params, temp, stop)
+        when = crossing(wave["time"], wave["rst_n"], vdd / 2, "fall", start=45e-6)
         return value_at(wave["time"], wave["vcore"], when)
 
 

@@ -15,24 +15,20 @@ from model_params import largest_magnitude  # noqa: E402
 from trim import READ_TEMP, READ_VDDA, TRIP_V, Bench, run_session  # noqa: E402
 from trim_search import TEST_LEVEL_V, TrimError, comparator_search  # noqa: E402
 
-# BGR_OK rises up to about 90 us after VDDA starts (design notes 12.15), so
-# the core rail's stimulus starts 100 us late. VCORE is then at 1.8 V until
-# 135 us, reaches the test level at 140 us and holds. A code whose
-# threshold lies within a millivolt of the test level decides slowly, so
-# RST_N is read 30 us later.
+# VCORE is at 1.8 V until 35 us, reaches the test level at 40 us and holds.
+# A code whose threshold lies within a millivolt of the test level decides
+# slowly, so RST_N is read 30 us later.
 TEMPS = (-40, 27, 125)
-CORE_DELAY = 100e-6
-RELEASED_FROM, RELEASED_TO = CORE_DELAY + 33e-6, CORE_DELAY + 35e-6
-ANSWER_FROM, ANSWER_TO = CORE_DELAY + 70e-6, CORE_DELAY + 75e-6
+RELEASED_FROM, RELEASED_TO = 33e-6, 35e-6
+ANSWER_FROM, ANSWER_TO = 70e-6, 75e-6
 
 
 def trial(bench, code):
     """RST_N at the test level for one override code, True for a trip."""
     params = {f"trim_b{bit}": (code >> bit) & 1 for bit in range(4)}
     params.update(ref_sel=1, vdd_run=READ_VDDA, test_on=0,
-                  v_hi=TEST_LEVEL_V, v_lo=TEST_LEVEL_V, t_fall="10u",
-                  t_core=f"{CORE_DELAY * 1e6:.0f}u")
-    wave = bench.run(params, READ_TEMP, f"{(ANSWER_TO + 1e-6) * 1e6:.0f}u")
+                  v_hi=TEST_LEVEL_V, v_lo=TEST_LEVEL_V, t_fall="10u")
+    wave = bench.run(params, READ_TEMP, "76u")
     before = average(wave["time"], wave["rst_n"], RELEASED_FROM, RELEASED_TO)
     if before < 0.9 * READ_VDDA:
         raise MeasureError(f"code {code}: RST_N at {before:.3f} V before VCORE was lowered")
@@ -62,7 +58,7 @@ def trim_and_measure(bench):
     figures = {"trials": len(answers), "code": code}
     errors = {}
     for temp in TEMPS:
-        _, fine = bench.falling_threshold(code, temp, vdd, {"ref_sel": 1}, CORE_DELAY)
+        _, fine = bench.falling_threshold(code, temp, vdd, {"ref_sel": 1})
         errors[temp] = (fine - TRIP_V) * 1000
         name = f"m{-temp}" if temp < 0 else f"{temp}"
         figures[f"fall_{name}_v"] = f"{fine:.6f}"

@@ -66,10 +66,9 @@ hacbor_out      buffer, hold latch, blanking timer, VREF_OK, READY,         1.2 
 hacbor_vmon     56-unit res_high_po string on VDDA, PMOS-pair comparator    1.35 uA
                 against VREF_INT, current sensor, hysteresis unit shorted
                 while VDDA_OK is low
-hacbor_bgr      current-mode bandgap on the vertical PNP, 1 : 8 emitters,   7.4 uA
-                2 : 1 currents, curvature branch, BGR_OK from the R0 drop,
-                a mirror sensor and a gate detector, start-up sink on the
-                mirror gate
+hacbor_bgr      current-mode bandgap on the vertical PNP, 1 : 8 emitters,   6.6 uA
+                2 : 1 currents, curvature branch, BGR_OK from the R0 drop
+                and a mirror sensor, start-up sink on the mirror gate
 ==============  ==========================================================  ==========
 
 The bias is a beta-multiplier. Four NMOS units (W=1 L=4) over R = 118 kOhm
@@ -221,10 +220,8 @@ review (design review, section 8, F1 and F2) showed that VREF_INT follows
 VDDA below about 2 V while BGR_OK is high, so READY rose at a VDDA of 1.6
 to 2.0 V, and that the bandgap's poor rejection of VDDA steps and ripple
 (the pair's wells on VDDA) reached RST_N, in the default mode too. The
-default mode therefore keeps the external reference. The bandgap has since
-been reworked for F1 to F3, but VREF_INT still settles 23 to 50 us after a
-10 us VDDA ramp, and BGR_OK can rise before it is within 1 %, so the
-default mode keeps VREF until the start-up settles within its 15 us.
+default mode therefore keeps the external reference, and those faults stay
+open for the on-chip mode.
 
 The bandgap is current-mode, so VREF_INT = R2 (VEB/R1 + VT ln 16 / R0)
 directly. Q1 is one unit PNP in the centre of a 3 x 3 array whose other
@@ -233,40 +230,27 @@ mirror branches, R1 and R3 halved), which raises the PTAT voltage across R0
 from VT ln 8 to VT ln 16 and lowers the gain from the amplifier's offset to
 VREF_INT from about 14 to 11. A fourth branch into a tenth PNP, with R3 from
 each input node, adds a VT ln T current that takes out most of the VEB
-curvature. Every resistor is counted in units of res_high_po (w=0.69 l=40)
-and drawn in the netlist as one device whose length holds that many units,
-heads included, so every ratio is a count of units and every resistor draws
-the mismatch of its units. The mirror branches are four W=4 L=20 PMOS units
+curvature. Every resistor is a unit of res_high_po (w=0.69 l=40), so every
+ratio is a count of units. The mirror branches are four W=4 L=20 PMOS units
 over 40 wide units of source degeneration (w=1.41 l=82), which holds their
-current ratio to about 0.1 %. The degeneration and the gate's zero resistor
-lie over an n-well on VDDA, so that their own capacitance moves with VDDA
-and ripple on VDDA does not pull the mirror's sources (design review,
-section 9, B2).
+current ratio to about 0.1 %.
 
-The amplifier is a symmetric OTA. Its PMOS pair is eight W=50 L=20 units a
-side with the wells on the tail, so that VDDA does not reach A and B
-through the wells. The tail copies a core branch: one mirror unit over four
-branches' worth of degeneration feeds an NMOS mirror, a PMOS diode and four
-PMOS tail units, so the tail follows the core current at every corner
-(review F3) with the headroom of one VDS. The NMOS loads are W=20 L=20 over
-480 kOhm of degeneration, and the top mirror copies a core branch, so the
-OTA's output sits where the mirror gate needs it. The mirror gate carries
-3.6 pF to VDDA through 550 kOhm, whose zero sits on the pole of the
-amplifier's input nodes.
+The amplifier is a symmetric OTA on a tail of 0.75 uA from VBP. Its PMOS
+pair is eight W=50 L=20 units a side with the wells on VDDA, the NMOS loads
+are W=20 L=20 over 480 kOhm of degeneration, and the top mirror copies a
+core branch, so the OTA's output sits where the mirror gate needs it. The
+mirror gate carries 3.6 pF to VDDA through 550 kOhm, whose zero sits on the
+pole of the amplifier's input nodes.
 
-The start-up and BGR_OK use three detectors. A small PMOS pair compares B
-(two units) with E8 (one unit), so it reads the drop across R0 against
-about half of its final value. A plain PMOS copy on the mirror gate must
-outrun an eighth of a bias unit. While either is short a W=1 L=2 nfet
-sinks current from the mirror gate, which raises every branch and leaves A
-above B, the sense in which the amplifier also pulls, and injects nothing
-into the core. Meanwhile PMOS pull-ups lift the OTA's tail and both NMOS
-loads, equally on both sides, so that the OTA's own nodes are near their
-levels when the start-up ends. BGR_OK also needs the gate detector: falling
-VDDA takes the mirror gate towards VSSA, where the OTA's copies leave
-saturation and the loop lets go, so BGR_OK falls once the gate is below
-0.42 of VREF_INT (a tap of R2). It falls at a VDDA of 2.39, 2.53 and
-2.23 V (tt, ss_cold, ff_hot, nominal), while VREF_INT is still within 1 %.
+BGR_OK needs two conditions. A small PMOS pair compares B (two units) with
+E8 (one unit), so it reads the drop across R0 against about half of its
+final value. A plain PMOS copy on the mirror gate must also outrun an eighth
+of a bias unit, because a VDDA ramp couples into B through the pair's wells
+and makes an R0 drop while the mirror is still off. While BGR_OK is low a
+W=1 L=2 nfet sinks current from the mirror gate. That raises every branch
+and leaves A above B, the sense in which the amplifier also pulls, and it
+injects nothing into the core, so the R0 drop that ends the start-up is made
+by the mirror's own current.
 
 TG1 is lengthened to L=2, so that its leakage into INN with the VREF pin at
 VSSA stays below 0.06 mV at the rail at ff and 125 C. TG2 (L=0.5) leaks about
@@ -320,8 +304,7 @@ The built circuit departs from the HACBOR architecture document as follows.
   and the layout, because the kit's generator draws at most 30 x 30 um a
   unit. The four units hold 1.2 % more than one 31 um plate.
 - The VDDA monitor takes VREF_INT and BGR_OK joins READY only with REF_SEL
-  high, because of review findings F1 and F2 (design review, section 8) and
-  the bandgap's slow settling after a fast VDDA ramp.
+  high, because of review findings F1 and F2 (design review, section 8).
 - The bandgap's Q1 side runs twice the current of the Q8 side, so the PTAT
   voltage is VT ln 16, to lower the offset gain. Its start-up sinks current
   from the mirror gate instead of injecting into A, because an injection

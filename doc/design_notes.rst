@@ -1778,6 +1778,8 @@ The bench now reads it first, at the corner's own temperature, and
 
 12.10 Rework for the review's F1 to F3
 --------------------------------------
+Notes 12.10 to 12.15 describe a rework of the bandgap that was not kept
+(12.16). Its netlist writer is kept outside the main line of the project.
 The pair's wells moved to the tail (F2). At ff_hot the tail then sat at
 1.28 V against loads at 1.23 V, so the pair ran in triode and VREF_INT moved
 by 9 mV. The tail now copies a core branch through an NMOS mirror (F3), and
@@ -1807,8 +1809,8 @@ samples. Newton from the last temperature ran out of its 50 iterations,
 ngspice fell back on a transient operating point, and the sweep went on
 from a state 4 % low with A and B 0.3 mV apart. A rerun of one such sample
 with reltol at 1e-5 still jumped, with 500 iterations a point it read the
-operating point's value and a drift of -2.49 mV. The bench now allows 500
-iterations and takes about 57 CPU seconds a sample instead of 32.
+operating point's value and a drift of -2.49 mV. The rework's bench
+allowed 500 iterations and took about 57 CPU seconds a sample instead of 32.
 
 12.12 Curvature after the rework
 --------------------------------
@@ -1908,3 +1910,21 @@ the model's internal run) start the core rail's stimulus 100 us later, and
 ``ripple`` fails unless RST_N was released before its ripple, so that a
 reset held throughout can never read as no assertion. ``ramp_fast_int``
 keeps its timing, so its rows read the start-up as it is.
+
+12.16 Rework not kept
+---------------------
+The rework of 12.10 to 12.15 met the 1 ms, dip, start-up-off and monitor
+margin rows over 16 samples a corner (settled by 2.39 to 2.54 V, monitor
+margin 21.7 to 44.6 mV), where the committed bandgap misses them. It was
+not kept, because BGR_OK, once it waits for the settling, rises 25 to 96 us
+after a 10 us VDDA ramp begins, and the core then fails rows that the
+committed bandgap meets. With that delay ``ramp_fast_int`` found no release
+within its run at tt and ss_cold and released at 17.6 us at ff_hot (limit
+11 us), ``ramp_slow_int`` lost its release at ss_cold, and ``testmode``
+with REF_SEL high gave no value at every corner. The benches that measure
+a threshold with REF_SEL high needed 100 us more before their ramps, which
+took ``psrr_int`` to 4.0 CPU minutes a corner and ``model`` to 5 minutes on
+a loaded machine. VREF_INT at 27 C also read 0.98896 to 1.0105 V over 48
+samples, two outside its window. The figures come from ``signoff sim`` runs
+of the rework's tree at commit 5d79b79 and the one after it. The rows stay listed against the
+committed bandgap, whose start-up must first settle within its 15 us.

@@ -676,18 +676,18 @@ last column.
        (sf, 125 C, DC sweep) and RST_N was released on a slow VDDA ramp
        to 2.0 V at tt.
      - serious
-     - Fixed. The default mode keeps the external VREF, and BGR_OK now
-       falls once the mirror gate is below 0.42 of VREF_INT, before
-       VREF_INT drops (design notes 12.10).
+     - Fixed for the default mode, where the monitor takes the external
+       VREF and BGR_OK is not in READY. Open with REF_SEL high.
      - vmon_core, vdda_dip and vdda_decay rows at every corner with
-       REF_SEL low; bgr_monitor_margin over 16 samples a corner.
+       REF_SEL low; the on-chip mode case is listed in signoff/pending.
    * - F2
      - The pair's wells on VDDA couple VDDA into the bandgap's inputs:
        300 mV pp at 1 MHz moved VREF_INT from 0.59 to 1.30 V and asserted
        RST_N at tt, and a 1 ms ramp holds VREF_INT 2 % low.
      - serious
-     - Fixed. The pair's wells are on the tail (design notes 12.10). The
-       start-up stays slow for other reasons (design notes 12.13).
+     - Fixed for the default mode as F1. The reviewer's copy with the
+       wells on the tail read 7.3 mV; that change waits on the start-up
+       it slowed (design notes 12.1, 12.13). Listed.
      - psrr and vmon_core with REF_SEL low; psrr_int, ripple_int and the
        bandgap's 1 ms and dip rows with REF_SEL high.
    * - F3
@@ -695,10 +695,9 @@ last column.
        low R and 3.0 V the top mirror runs at 1.76 times a core branch and
        VREF_INT reads 1.060 V.
      - serious
-     - Fixed. The tail copies a core branch through an NMOS mirror, and
-       the top mirror sits within 40 mV of the gate at every corner
-       (design notes 12.10).
-     - bgr_dc at every corner; not yet a crossings row.
+     - Open. The tail should copy the core current (tried in design notes
+       12.10, not kept). Listed.
+     - Reviewer's runs; not yet a crossings row.
    * - F4
      - TG2 leaks about 0.47 nA into INN while CMP sits at VDDA, which moves
        VREF_INT by 0.64 mV with REF_SEL high.
@@ -722,9 +721,10 @@ last column.
 9 Review of the reworked bandgap
 ================================
 
-The bandgap reworked for F1 to F3 (commit f096226's plan as built, section
-7, and its netlist) was reviewed from the specification and that plan
-alone. The reviewer ran the bias and the bandgap in its own short ngspice
+A rework of the bandgap for F1 to F3 (commit f096226's plan as built,
+section 7, and its netlist) was reviewed from the specification and that
+plan alone. The rework was not kept (design notes 12.16), so the findings
+below apply to it, and F1 to F3 stay open for the committed bandgap. The reviewer ran the bias and the bandgap in its own short ngspice
 decks (hsa mode, one thread) at tt, ss_cold, ff_hot and at ss_hot, ff_cold,
 sf and fs hot and cold, and ss_cold and ff_hot with the other resistor
 corner. It ran no mismatch, no temperature sweep and nothing beyond the

@@ -1779,7 +1779,7 @@ The bench now reads it first, at the corner's own temperature, and
 12.10 Rework for the review's F1 to F3
 --------------------------------------
 Notes 12.10 to 12.15 describe a rework of the bandgap that was not kept
-(12.16). Its netlist writer is kept outside the main line of the project.
+(12.16). Its netlist writer and netlist are in the history at commit 5d79b79.
 The pair's wells moved to the tail (F2). At ff_hot the tail then sat at
 1.28 V against loads at 1.23 V, so the pair ran in triode and VREF_INT moved
 by 9 mV. The tail now copies a core branch through an NMOS mirror (F3), and

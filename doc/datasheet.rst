@@ -306,10 +306,11 @@ column gives what was simulated:
      - 1.84
      - 50 max
      - E
-   * - VDDA current, normal mode, tt only
+   * - VDDA current, normal mode, tt only, 13.8 without the bandgap and 6.94
+       for the bandgap (section 6.1, 0b0bb9b)
      - uA
      -
-     - 13.8
+     - 20.7
      -
      - 60 max
      - E
@@ -341,7 +342,7 @@ column gives what was simulated:
      - 1.0037
      - 0.979 to 1.029
      - C
-   * - PAD at code 0111b minus PAD at code 1000b
+   * - PAD at code 0111b minus PAD at code 1000b, nominal die
      - mV
      - 4.262
      - 4.293
@@ -514,11 +515,14 @@ The steps and their pass limits are given below. Every limit is a row of the
    The latch now holds the released state.
 3. Lower VCORE to 1.620 V and wait 20 us.
 4. Send D8h (TEST, FOLLOW, OVERRIDE, code 1000b), wait 20 us and read PAD.
-5. Send D7h (code 0111b), wait 20 us and read PAD again.
-6. Search the code whose reading lies closest to VREF. The readings fall
-   monotonically with the code, so a bisection needs five readings.
-   ``scripts/trim_search.py`` does this from a table of readings and fails
-   on a missing, garbled, out-of-range or non-monotonic reading.
+5. Send D7h (code 0111b), wait 20 us and read PAD again. Record the
+   difference from the reading of step 4.
+6. Read PAD in the same way at the other fourteen codes (words D0h to DFh)
+   and pass the table of all sixteen readings, a code and a reading a line,
+   to ``scripts/trim_search.py`` (``--vref`` gives the tester's VREF,
+   1.000 V by default). It prints the code whose reading lies closest to
+   VREF and fails on a missing, garbled, out-of-range or non-monotonic
+   reading.
 7. Raise VCORE to 1.8 V, send 00h, which clears TEST and FOLLOW, and program
    the chosen code into TRIM_PIN.
 8. Lower VCORE from 1.70 V at 0.1 mV/us or slower and record the level at
@@ -531,12 +535,15 @@ Check                                   Pass                 A fail points to
 ======================================  ===================  ==================================
 PAD at code 1000b (step 4)              0.975 to 1.025 V     offset or divider beyond the trim
                                                              range
-PAD at 0111b minus PAD at 1000b         4.0 to 4.65 mV       a trim segment or switch
-(steps 4 and 5)
 Chosen code (step 6)                    0001b to 1110b       threshold at an end of the range;
                                                              the best code may lie outside it
 Falling threshold (step 8)              1.608 to 1.632 V     the programmed code, the fuses
 ======================================  ===================  ==================================
+
+The difference of step 5 is recorded without a pass limit. It is the 4-unit
+trim segment less the 2, 1 and 0.5-unit segments, so it carries the mismatch
+of all four, and dies that trim within the limits above were seen outside
+the nominal die's window of 4.0 to 4.65 mV of section 6.
 
 The readings must be taken with the latch holding the released state, so
 VCORE is lowered only after TEST is set. At 1.620 V the comparator sits at

@@ -806,3 +806,38 @@ bandgap's ports. The findings are given below with their dispositions.
      - minor
      - Noted. A and B stay within 5 uV there.
      - None yet.
+
+10 Faults in the datasheet
+==========================
+
+Three statements of the datasheet and README section 1 were found false
+against the project's own runs. They are given below with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 27 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Disposition
+     - Run
+   * - D1
+     - The VDDA current of 13.8 uA predates the bandgap in hacbor_core, which
+       runs with REF_SEL low too.
+     - minor
+     - Fixed. The tables give 20.7 uA, the sum with the bandgap's 6.94 uA.
+     - supply at 13dd14a, bgr_dc at 0b0bb9b.
+   * - D2
+     - The tester's 4.0 to 4.65 mV window on the 0111b to 1000b step holds
+       the nominal die only, and dies that trim within the limits fall
+       outside it through the trim segments' mismatch.
+     - serious for yield
+     - Fixed. The step is a recorded reading without a pass limit.
+     - testmode, nominal die only.
+   * - D3
+     - Step 6 asked for five readings, but ``scripts/trim_search.py`` needs
+       a reading at every code and fails on a missing one.
+     - serious for test
+     - Fixed. Step 6 reads all sixteen codes.
+     - tests/test_trim_search.py, missing_code.txt.

@@ -56,7 +56,7 @@ each of -40, 27 and 125 C, and the untrimmed row 16 samples at each corner.
 | Release time, 10 us ramp (us) | at most 11 | 9.63 | 9.72 | 9.55 |
 | Release level, 10 us ramp (V) | at least 1.595 | 1.734 | 1.749 | 1.718 |
 | Highest RST_N below 1.5 V, 10 us ramp (V) | at most 0.3 | 0.005 | 0.006 | 0.004 |
-| VDDA current, normal mode (uA) | at most 60 | 13.8 | | |
+| VDDA current, normal mode (uA) | at most 60 | 20.7 (13.8 without the bandgap, 6.94 for the bandgap at 0b0bb9b) | | |
 | VCORE current, normal mode (uA) | at most 6 | 4.48 | | |
 | Model minus transistors, falling threshold, worst of codes 0000b, 1000b, 1111b (mV) | -3 to 3 | 0.292 | 0.249 | 0.221 |
 | Controller bench failures, RTL and gates (803,800 checks) | 0 | 0 | | |
@@ -86,7 +86,7 @@ samples at each corner.
 | TM_RST_N after READY falls in a VDDA dip (ns) | at most 50 | 1.57 | 1.84 | 1.41 |
 | PAD at code 1000b set by the controller in d_cosim, VCORE 1.620 V (V) | 0.975 to 1.025 | 0.99923 | 0.99920 | 0.99946 |
 | PAD at code 0111b set by the controller, VCORE 1.620 V (V) | 0.979 to 1.029 | 1.0035 | 1.0035 | 1.0037 |
-| PAD at code 0111b minus code 1000b, through the controller (mV) | 4.0 to 4.65 | 4.293 | 4.313 | 4.262 |
+| PAD at code 0111b minus code 1000b, through the controller, nominal die (mV) | 4.0 to 4.65 | 4.293 | 4.313 | 4.262 |
 | Reset assertion after word 00h with TM_CLK stopped (us) | at most 1.5 | 0.327 | 0.392 | 0.262 |
 | Controller outputs unknown before the key, d_cosim | 0 | 0 | 0 | 0 |
 | Model minus transistors, release after READY returns from a VDDA dip (us) | -0.3 to 0.3 | 0.173 | 0.231 | 0.108 |

@@ -829,12 +829,11 @@ against the project's own runs. They are given below with their fixes.
      - Fixed. The tables give 20.7 uA, the sum with the bandgap's 6.94 uA.
      - supply at 13dd14a, bgr_dc at 0b0bb9b.
    * - D2
-     - The tester's 4.0 to 4.65 mV window on the 0111b to 1000b step holds
-       the nominal die only, and dies that trim within the limits fall
-       outside it through the trim segments' mismatch.
+     - The 4.0 to 4.65 mV window on the 0111b to 1000b step fits the
+       nominal die only. Segment mismatch puts well-trimmed dies outside it.
      - serious for yield
-     - Fixed. The step is a recorded reading without a pass limit.
-     - testmode, nominal die only.
+     - Fixed. The step is recorded without a limit.
+     - testmode, nominal die.
    * - D3
      - Step 6 asked for five readings, but ``scripts/trim_search.py`` needs
        a reading at every code and fails on a missing one.
